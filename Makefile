@@ -1,0 +1,51 @@
+# ==========================================================================
+# Makefile        netlists, logic, stage run and sign-off
+# ==========================================================================
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+CELLS    := ota cmfb comparator ladder bias mdac_array
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists logic stage test clean
+
+all: netlists logic stage
+
+netlists: $(NETLISTS)
+
+# --------------------------------------------------------------------------
+# Leaf cells
+# --------------------------------------------------------------------------
+
+# xschem needs its own folder under HOME, which CI leaves empty
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@
+
+# --------------------------------------------------------------------------
+# Logic
+# --------------------------------------------------------------------------
+
+logic: build/logic/mdac_logic.spice
+
+build/logic/mdac_logic.spice: rtl/mdac_logic.sv scripts/synth_logic.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -c scripts/synth_logic.tcl
+
+# --------------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------------
+
+stage: netlists logic
+	signoff sim signoff/mdac.toml stage --corner tt
+
+test: netlists logic
+	tclsh tests/run_tests.tcl
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,70 @@
+* ==========================================================================
+* mdac_stage.spice        first-stage 1.5-bit MDAC, gain 2
+* ==========================================================================
+
+.subckt mdac_stage vdd vss vinp vinn voutp voutn vrefp vrefn vrefp_lad vrefn_lad vcm ph1 ph2 rst_n d1 d0
+
+* --------------------------------------------------------------------------
+* Bias and amplifier
+* --------------------------------------------------------------------------
+
+xbias vdd vss ib_ota vcmi bias
+xota  vdd vss sump sumn voutp voutn cmc cmbias ib_ota ota
+xcmfb vdd vss voutp voutn cmc cmbias vcm ph1_s ph1_s_b ph2_s ph2_s_b rst rst_b cmfb
+
+* --------------------------------------------------------------------------
+* Capacitor array and switches
+* --------------------------------------------------------------------------
+
+xarray vdd vss vinp vinn sump sumn voutp voutn vrefp vrefn vcm vcmi
++ ph1_s ph1_s_b ph1e ph1e_b ph2_s ph2_s_b dp dp_b dz dz_b dm dm_b mdac_array
+
+* --------------------------------------------------------------------------
+* Sub-ADC
+* --------------------------------------------------------------------------
+
+xladder vrefp_lad vrefn_lad thi tlo vss ladder
+xcomp_hi vdd vss comp_clk vinp vinn thi tlo q_hi q_hi_b done_hi comparator
+xcomp_lo vdd vss comp_clk vinn vinp thi tlo q_lo q_lo_b done_lo comparator
+
+* --------------------------------------------------------------------------
+* Logic
+* --------------------------------------------------------------------------
+
+xlogic vdd vss ph1 ph2 rst_n q_hi done_hi q_lo done_lo
++ ph1_s ph1_s_b ph1e ph1e_b ph2_s ph2_s_b comp_clk dp dp_b dz dz_b dm dm_b d1 d0 rst rst_b mdac_logic
+
+* --------------------------------------------------------------------------
+* Estimated wire loads, one group per leaf block
+* --------------------------------------------------------------------------
+
+* ota: summing nodes kept short, outputs run to the array and the next stage
+cw_ota_sump   sump   vss 5f
+cw_ota_sumn   sumn   vss 5f
+cw_ota_voutp  voutp  vss 15f
+cw_ota_voutn  voutn  vss 15f
+cw_ota_cmc    cmc    vss 3f
+cw_ota_ib     ib_ota vss 5f
+
+* cmfb
+cw_cmfb_cmbias cmbias vss 3f
+
+* mdac_array: switch gate lines across the array
+cw_array_ph1   ph1_s   vss 20f
+cw_array_ph1b  ph1_s_b vss 20f
+cw_array_ph1e  ph1e    vss 10f
+cw_array_ph2   ph2_s   vss 15f
+cw_array_ph2b  ph2_s_b vss 15f
+cw_array_dp    dp      vss 10f
+cw_array_dz    dz      vss 10f
+cw_array_dm    dm      vss 10f
+cw_array_vcmi  vcmi    vss 10f
+
+* comparators and ladder
+cw_comp_inp    vinp    vss 10f
+cw_comp_inn    vinn    vss 10f
+cw_comp_clk    comp_clk vss 10f
+cw_ladder_thi  thi     vss 5f
+cw_ladder_tlo  tlo     vss 5f
+
+.ends mdac_stage

@@ -1,0 +1,156 @@
+mdac_logic transistor check at tt
+
+* ==========================================================================
+* logic_tran.sp   mdac_logic netlist on transistors at tt
+* ==========================================================================
+
+.options num_threads=1 noinit
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/logic/mdac_logic.spice
+
+* --------------------------------------------------------------------------
+* Supply, phases and reset
+* --------------------------------------------------------------------------
+
+vdd     vdd     0   1.8
+vss     vss     0   0
+
+vph1    ph1_src 0   pulse(0 1.8 0   100p 100p 21.9n 50n)
+vph2    ph2_src 0   pulse(0 1.8 25n 100p 100p 23.9n 50n)
+rph1    ph1_src ph1_in 50
+rph2    ph2_src ph2_in 50
+
+vrst    rst_n   0   pwl(0 0 50n 0 50.1n 1.8)
+
+* --------------------------------------------------------------------------
+* Comparator stand-ins
+* --------------------------------------------------------------------------
+
+* Decisions 1 ns after ph1_in falls, q one edge behind done, done cleared
+* when comp_clk falls. Periods after reset give D = +1, 0, -1, then a late
+* high decision after the deadline that must leave D = 0.
+vdone_hi done_hi 0 pwl(0 0
++ 23n 0 23.1n 1.8 50.3n 1.8 50.4n 0
++ 73n 0 73.1n 1.8 100.3n 1.8 100.4n 0
++ 123n 0 123.1n 1.8 150.3n 1.8 150.4n 0
++ 173n 0 173.1n 1.8 200.3n 1.8 200.4n 0
++ 225.5n 0 225.6n 1.8 250.3n 1.8 250.4n 0)
+vdone_lo done_lo 0 pwl(0 0
++ 23n 0 23.1n 1.8 50.3n 1.8 50.4n 0
++ 73n 0 73.1n 1.8 100.3n 1.8 100.4n 0
++ 123n 0 123.1n 1.8 150.3n 1.8 150.4n 0
++ 173n 0 173.1n 1.8 200.3n 1.8 200.4n 0
++ 223n 0 223.1n 1.8 250.3n 1.8 250.4n 0)
+vq_hi   q_hi    0   pwl(0 0 23.1n 0 23.2n 1.8 123.1n 1.8 123.2n 0 225.6n 0 225.7n 1.8)
+vq_lo   q_lo    0   pwl(0 0 173.1n 0 173.2n 1.8 223.1n 1.8 223.2n 0)
+
+* --------------------------------------------------------------------------
+* Device under test and loads
+* --------------------------------------------------------------------------
+
+xdut vdd vss ph1_in ph2_in rst_n q_hi done_hi q_lo done_lo ph1 ph1_b ph1e
++ ph1e_b ph2 ph2_b comp_clk dp dp_b dz dz_b dm dm_b d1 d0 rst rst_b mdac_logic
+
+cph1      ph1      0 50f
+cph1_b    ph1_b    0 50f
+cph1e     ph1e     0 50f
+cph1e_b   ph1e_b   0 50f
+cph2      ph2      0 50f
+cph2_b    ph2_b    0 50f
+ccomp_clk comp_clk 0 50f
+cdp       dp       0 50f
+cdp_b     dp_b     0 50f
+cdz       dz       0 50f
+cdz_b     dz_b     0 50f
+cdm       dm       0 50f
+cdm_b     dm_b     0 50f
+cd1       d1       0 50f
+cd0       d0       0 50f
+crst      rst      0 50f
+crst_b    rst_b    0 50f
+
+* --------------------------------------------------------------------------
+* Run and checks
+* --------------------------------------------------------------------------
+
+* Gaps are taken at 10 % of vdd on both edges, so each switch is nearly off
+* before the next one starts to turn on. The lead is taken at 50 %.
+.control
+set num_threads=1
+save ph1 ph1e ph2 comp_clk dp dz dm d1 d0
+tran 20p 250n
+
+let vdd_level = 1.8
+let low = 0.1 * vdd_level
+let mid = 0.5 * vdd_level
+
+* Expected code for periods 0 (reset) to 4
+compose want_d1 values 0 1 0 0 0
+compose want_d0 values 1 0 1 0 1
+compose want_dp values 0 1 0 0 0
+compose want_dz values 1 0 1 0 1
+compose want_dm values 0 0 0 1 0
+compose want_cc values 0 1 1 1 1
+
+let lead_min = 1
+let gap_ph1_ph2_min = 1
+let gap_ph2_ph1e_min = 1
+let select_idle_max = 0
+let logic_errors = 0
+
+foreach period 0 1 2 3 4
+  let k = $period
+  let start = 50e-9 * k
+
+  meas tran ph1e_fall when v(ph1e)=$&mid fall=$&k+1
+  meas tran ph1_fall  when v(ph1)=$&mid  fall=$&k+1
+  let lead = ph1_fall - ph1e_fall
+  if lead < lead_min
+    let lead_min = lead
+  end
+
+  meas tran ph1_off when v(ph1)=$&low fall=$&k+1
+  meas tran ph2_on  when v(ph2)=$&low rise=$&k+1
+  let gap = ph2_on - ph1_off
+  if gap < gap_ph1_ph2_min
+    let gap_ph1_ph2_min = gap
+  end
+
+  if k < 4
+    meas tran ph2_off when v(ph2)=$&low fall=$&k+1
+    meas tran ph1e_on when v(ph1e)=$&low rise=$&k+2
+    let gap = ph1e_on - ph2_off
+    if gap < gap_ph2_ph1e_min
+      let gap_ph2_ph1e_min = gap
+    end
+  end
+
+  let idle_end = start + 24.5e-9
+  meas tran dp_idle max v(dp) from=$&start to=$&idle_end
+  meas tran dz_idle max v(dz) from=$&start to=$&idle_end
+  meas tran dm_idle max v(dm) from=$&start to=$&idle_end
+  let select_idle_max = max(select_idle_max, max(dp_idle, max(dz_idle, dm_idle)))
+
+  let sample = start + 48.8e-9
+  let clock_sample = start + 30e-9
+  meas tran d1_{$period} find v(d1) at=$&sample
+  meas tran d0_{$period} find v(d0) at=$&sample
+  meas tran dp_{$period} find v(dp) at=$&sample
+  meas tran dz_{$period} find v(dz) at=$&sample
+  meas tran dm_{$period} find v(dm) at=$&sample
+  meas tran comp_clk_{$period} find v(comp_clk) at=$&clock_sample
+  print d1_{$period} d0_{$period} dp_{$period} dz_{$period} dm_{$period} comp_clk_{$period}
+
+  let logic_errors = logic_errors + ((d1_{$period} gt mid) ne want_d1[k])
+  let logic_errors = logic_errors + ((d0_{$period} gt mid) ne want_d0[k])
+  let logic_errors = logic_errors + ((dp_{$period} gt mid) ne want_dp[k])
+  let logic_errors = logic_errors + ((dz_{$period} gt mid) ne want_dz[k])
+  let logic_errors = logic_errors + ((dm_{$period} gt mid) ne want_dm[k])
+  let logic_errors = logic_errors + ((comp_clk_{$period} gt mid) ne want_cc[k])
+end
+
+print lead_min gap_ph1_ph2_min gap_ph2_ph1e_min select_idle_max logic_errors
+.endc
+
+.end

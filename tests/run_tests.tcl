@@ -1,0 +1,106 @@
+#!/usr/bin/env tclsh
+# ==========================================================================
+# run_tests.tcl        tests of the project's own measurement scripts
+# ==========================================================================
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set known_misses [file join $root tests known_misses]
+
+set passed 0
+set failed 0
+set missed {}
+
+# Cases listed in tests/known_misses fail without failing the run
+set listed {}
+if {[file exists $known_misses]} {
+    set channel [open $known_misses]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^\s*(\w+)} $line -> name]} { lappend listed $name }
+    }
+    close $channel
+}
+
+proc residue {log} {
+    set status [catch {exec tclsh [file join $::root benches residue.tcl] [file join $::cases $log] 2>@1} output]
+    set figures {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return [list $status $figures]
+}
+
+proc reversed {log} {
+    set source [open [file join $::cases $log]]
+    set lines [lreverse [lsearch -all -inline [split [read $source] "\n"] conv*]]
+    close $source
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] reversed_[pid]_$log]
+    set target [open $path w]
+    puts $target [join $lines "\n"]
+    close $target
+    return $path
+}
+
+proc check {name condition} {
+    if {[uplevel 1 [list expr $condition]]} {
+        incr ::passed
+        puts "ok    $name"
+    } elseif {$name in $::listed} {
+        lappend ::missed $name
+        puts "miss  $name (listed)"
+    } else {
+        incr ::failed
+        puts "FAIL  $name"
+    }
+}
+
+proc near {value expected tolerance} {
+    return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
+}
+
+# --------------------------------------------------------------------------
+# Known answers
+# --------------------------------------------------------------------------
+
+lassign [residue residue_known.log] status figures
+check residue_known_status {$status == 0}
+check residue_known_count {[dict get $figures conversions] == 5}
+check residue_known_errors {[dict get $figures errors] == 0}
+check residue_known_worst {[near [dict get $figures residue_error_pct] 0.024 1e-6]}
+check residue_known_offset {[near [dict get $figures offset_mv] 0.56 1e-4]}
+check residue_known_gain {[near [dict get $figures gain_error_pct] 0.0 1e-6]}
+check residue_known_cm {[near [dict get $figures cm_error_mv] 4.0 1e-3] && [near [dict get $figures cm_first_mv] 2.0 1e-3]}
+
+lassign [residue residue_gain.log] status figures
+check residue_gain_slope {$status == 0 && [near [dict get $figures gain_error_pct] 0.1 1e-6]}
+
+lassign [residue residue_wrong_code.log] status figures
+check residue_wrong_code {$status == 0 && [dict get $figures wrong_codes] == 1 && [dict get $figures errors] == 1}
+
+lassign [residue residue_off_limit.log] status figures
+check residue_off_limit {$status == 0 && [dict get $figures errors] == 1 && [near [dict get $figures residue_error_pct] 0.375 1e-6]}
+
+# --------------------------------------------------------------------------
+# Both orders
+# --------------------------------------------------------------------------
+
+foreach log {residue_off_limit.log residue_gain.log} {
+    lassign [residue $log] status forward
+    set path [reversed $log]
+    lassign [residue $path] status backward
+    file delete $path
+    check "residue_order_[file rootname $log]" {$status == 0 && [dict get $forward residue_error_pct] == [dict get $backward residue_error_pct] && [dict get $forward errors] == [dict get $backward errors]}
+}
+
+# --------------------------------------------------------------------------
+# Garbled and missing input must fail
+# --------------------------------------------------------------------------
+
+foreach log {residue_garbled.log residue_short_line.log residue_empty.log residue_absent.log} {
+    lassign [residue $log] status figures
+    check "rejects_[file rootname $log]" {$status != 0 && ![dict exists $figures errors]}
+}
+
+if {[llength $missed]} { puts "listed misses: [join $missed {, }]" }
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
