@@ -21,33 +21,33 @@ C {lab_pin.sym} 520 830 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 480 800 0 0 {name=l3 lab=clk}
 C {lab_pin.sym} 520 800 0 0 {name=l4 lab=vss}
 T {tail, wide for a fast start} 540 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MS1 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MS1 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l5 lab=xa}
 C {lab_pin.sym} 220 630 0 0 {name=l6 lab=tail}
 C {lab_pin.sym} 180 600 0 0 {name=l7 lab=inp}
 C {lab_pin.sym} 220 600 0 0 {name=l8 lab=vss}
 T {pairs sized for offset} 240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MR1 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MR1 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l9 lab=xa}
 C {lab_pin.sym} 420 630 0 0 {name=l10 lab=tail}
 C {lab_pin.sym} 380 600 0 0 {name=l11 lab=refn}
 C {lab_pin.sym} 420 600 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=MR2 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=MR2 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l13 lab=xb}
 C {lab_pin.sym} 620 630 0 0 {name=l14 lab=tail}
 C {lab_pin.sym} 580 600 0 0 {name=l15 lab=refp}
 C {lab_pin.sym} 620 600 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MS2 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MS2 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l17 lab=xb}
 C {lab_pin.sym} 820 630 0 0 {name=l18 lab=tail}
 C {lab_pin.sym} 780 600 0 0 {name=l19 lab=inn}
 C {lab_pin.sym} 820 600 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNA L=0.3 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNA L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l21 lab=outa}
 C {lab_pin.sym} 220 430 0 0 {name=l22 lab=xa}
 C {lab_pin.sym} 180 400 0 0 {name=l23 lab=outb}
 C {lab_pin.sym} 220 400 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MNB L=0.3 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MNB L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l25 lab=outb}
 C {lab_pin.sym} 820 430 0 0 {name=l26 lab=xb}
 C {lab_pin.sym} 780 400 0 0 {name=l27 lab=outa}

@@ -22,13 +22,13 @@ T {bias diode, 10 uA} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MT1 L=1 W=16.66 nf=8 mult=1 ad=2.4157 pd=18.98 as=3.0196 ps=23.725 nrd=0.0174 nrs=0.0174 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 220 30 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 180 0 0 0 {name=l7 lab=vbn}
+C {lab_pin.sym} 180 0 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
 T {fixed tail, 83 uA} 140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MT2 L=1 W=16.66 nf=8 mult=1 ad=2.4157 pd=18.98 as=3.0196 ps=23.725 nrd=0.0174 nrs=0.0174 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 420 30 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 380 0 0 0 {name=l11 lab=vbn}
+C {lab_pin.sym} 380 0 0 0 {name=l11 lab=ibias}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
 T {fixed tail, 83 uA} 340 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT3 L=1 W=16.66 nf=8 mult=1 ad=2.4157 pd=18.98 as=3.0196 ps=23.725 nrd=0.0174 nrs=0.0174 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -94,7 +94,7 @@ T {booster pmos bias} 340 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MB2 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l53 lab=vpbb}
 C {lab_pin.sym} 620 230 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} 580 200 0 0 {name=l55 lab=vbn}
+C {lab_pin.sym} 580 200 0 0 {name=l55 lab=ibias}
 C {lab_pin.sym} 620 200 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MB3 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l57 lab=vdd}
@@ -116,7 +116,7 @@ T {booster pmos cascode bias} 1140 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MB6 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l69 lab=vcpb}
 C {lab_pin.sym} 1420 230 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 1380 200 0 0 {name=l71 lab=vbn}
+C {lab_pin.sym} 1380 200 0 0 {name=l71 lab=ibias}
 C {lab_pin.sym} 1420 200 0 0 {name=l72 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=MB7 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l73 lab=refp}
@@ -127,7 +127,7 @@ T {replica of MB9 at refp} 1540 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MB8 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l77 lab=vpbc}
 C {lab_pin.sym} 1820 230 0 0 {name=l78 lab=vss}
-C {lab_pin.sym} 1780 200 0 0 {name=l79 lab=vbn}
+C {lab_pin.sym} 1780 200 0 0 {name=l79 lab=ibias}
 C {lab_pin.sym} 1820 200 0 0 {name=l80 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MB9 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l81 lab=rb}
@@ -144,7 +144,7 @@ T {load copy, 1/12.5} 140 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MB11 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l89 lab=vpb}
 C {lab_pin.sym} 420 430 0 0 {name=l90 lab=vss}
-C {lab_pin.sym} 380 400 0 0 {name=l91 lab=vbn}
+C {lab_pin.sym} 380 400 0 0 {name=l91 lab=ibias}
 C {lab_pin.sym} 420 400 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=MB12 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l93 lab=vdd}
@@ -169,10 +169,10 @@ C {lab_pin.sym} 1220 430 0 0 {name=l106 lab=rz}
 C {lab_pin.sym} 1180 400 0 0 {name=l107 lab=cmbias}
 C {lab_pin.sym} 1220 400 0 0 {name=l108 lab=vss}
 T {sets rz near the tail node} 1140 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MB16 L=1 W=2.587 nf=1 mult=1 ad=0.7502 pd=5.754 as=0.7502 ps=5.754 nrd=0.1121 nrs=0.1121 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MB16 L=1 W=2.867 nf=1 mult=1 ad=0.8314 pd=6.314 as=0.8314 ps=6.314 nrd=0.1012 nrs=0.1012 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l109 lab=rz}
 C {lab_pin.sym} 1420 430 0 0 {name=l110 lab=vss}
-C {lab_pin.sym} 1380 400 0 0 {name=l111 lab=vbn}
+C {lab_pin.sym} 1380 400 0 0 {name=l111 lab=ibias}
 C {lab_pin.sym} 1420 400 0 0 {name=l112 lab=vss}
 T {fixed tail copy less refn} 1340 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MB17 L=1 W=1.333 nf=1 mult=1 ad=0.3866 pd=3.246 as=0.3866 ps=3.246 nrd=0.2176 nrs=0.2176 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -199,12 +199,12 @@ C {lab_pin.sym} 220 600 0 0 {name=l128 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNA4 L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l129 lab=bnaf1}
 C {lab_pin.sym} 420 630 0 0 {name=l130 lab=vss}
-C {lab_pin.sym} 380 600 0 0 {name=l131 lab=vbn}
+C {lab_pin.sym} 380 600 0 0 {name=l131 lab=ibias}
 C {lab_pin.sym} 420 600 0 0 {name=l132 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNA5 L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l133 lab=bnaf2}
 C {lab_pin.sym} 620 630 0 0 {name=l134 lab=vss}
-C {lab_pin.sym} 580 600 0 0 {name=l135 lab=vbn}
+C {lab_pin.sym} 580 600 0 0 {name=l135 lab=ibias}
 C {lab_pin.sym} 620 600 0 0 {name=l136 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MNA6 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l137 lab=bnad}
@@ -216,12 +216,12 @@ C {lab_pin.sym} 1020 570 0 0 {name=l141 lab=gna}
 C {lab_pin.sym} 1020 630 0 0 {name=l142 lab=bnaf2}
 C {lab_pin.sym} 980 600 0 0 {name=l143 lab=vcnb}
 C {lab_pin.sym} 1020 600 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MNA8 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MNA8 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 1220 630 0 0 {name=l146 lab=bnad}
 C {lab_pin.sym} 1180 600 0 0 {name=l147 lab=bnad}
 C {lab_pin.sym} 1220 600 0 0 {name=l148 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 600 0 0 {name=MNA9 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 600 0 0 {name=MNA9 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 1420 630 0 0 {name=l150 lab=gna}
 C {lab_pin.sym} 1380 600 0 0 {name=l151 lab=bnad}
@@ -244,12 +244,12 @@ C {lab_pin.sym} 20 800 0 0 {name=l164 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MNB4 L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l165 lab=bnbf1}
 C {lab_pin.sym} 220 830 0 0 {name=l166 lab=vss}
-C {lab_pin.sym} 180 800 0 0 {name=l167 lab=vbn}
+C {lab_pin.sym} 180 800 0 0 {name=l167 lab=ibias}
 C {lab_pin.sym} 220 800 0 0 {name=l168 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNB5 L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l169 lab=bnbf2}
 C {lab_pin.sym} 420 830 0 0 {name=l170 lab=vss}
-C {lab_pin.sym} 380 800 0 0 {name=l171 lab=vbn}
+C {lab_pin.sym} 380 800 0 0 {name=l171 lab=ibias}
 C {lab_pin.sym} 420 800 0 0 {name=l172 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MNB6 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l173 lab=bnbd}
@@ -261,12 +261,12 @@ C {lab_pin.sym} 820 770 0 0 {name=l177 lab=gnb}
 C {lab_pin.sym} 820 830 0 0 {name=l178 lab=bnbf2}
 C {lab_pin.sym} 780 800 0 0 {name=l179 lab=vcnb}
 C {lab_pin.sym} 820 800 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 800 0 0 {name=MNB8 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 800 0 0 {name=MNB8 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l181 lab=vdd}
 C {lab_pin.sym} 1020 830 0 0 {name=l182 lab=bnbd}
 C {lab_pin.sym} 980 800 0 0 {name=l183 lab=bnbd}
 C {lab_pin.sym} 1020 800 0 0 {name=l184 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=MNB9 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=MNB9 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 1220 830 0 0 {name=l186 lab=gnb}
 C {lab_pin.sym} 1180 800 0 0 {name=l187 lab=bnbd}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 1220 800 0 0 {name=l188 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MPA1 L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l189 lab=bpat}
 C {lab_pin.sym} 1420 830 0 0 {name=l190 lab=vss}
-C {lab_pin.sym} 1380 800 0 0 {name=l191 lab=vbn}
+C {lab_pin.sym} 1380 800 0 0 {name=l191 lab=ibias}
 C {lab_pin.sym} 1420 800 0 0 {name=l192 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MPA2 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=l193 lab=bpaf1}
@@ -306,12 +306,12 @@ C {lab_pin.sym} 620 970 0 0 {name=l213 lab=bpaf2}
 C {lab_pin.sym} 620 1030 0 0 {name=l214 lab=gpa}
 C {lab_pin.sym} 580 1000 0 0 {name=l215 lab=vcpb}
 C {lab_pin.sym} 620 1000 0 0 {name=l216 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MPA8 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MPA8 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l217 lab=bpad}
 C {lab_pin.sym} 820 1030 0 0 {name=l218 lab=vss}
 C {lab_pin.sym} 780 1000 0 0 {name=l219 lab=bpad}
 C {lab_pin.sym} 820 1000 0 0 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MPA9 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MPA9 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=l221 lab=gpa}
 C {lab_pin.sym} 1020 1030 0 0 {name=l222 lab=vss}
 C {lab_pin.sym} 980 1000 0 0 {name=l223 lab=bpad}
@@ -319,7 +319,7 @@ C {lab_pin.sym} 1020 1000 0 0 {name=l224 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MPB1 L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l225 lab=bpbt}
 C {lab_pin.sym} 1220 1030 0 0 {name=l226 lab=vss}
-C {lab_pin.sym} 1180 1000 0 0 {name=l227 lab=vbn}
+C {lab_pin.sym} 1180 1000 0 0 {name=l227 lab=ibias}
 C {lab_pin.sym} 1220 1000 0 0 {name=l228 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MPB2 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 0 {name=l229 lab=bpbf1}
@@ -351,12 +351,12 @@ C {lab_pin.sym} 420 1170 0 0 {name=l249 lab=bpbf2}
 C {lab_pin.sym} 420 1230 0 0 {name=l250 lab=gpb}
 C {lab_pin.sym} 380 1200 0 0 {name=l251 lab=vcpb}
 C {lab_pin.sym} 420 1200 0 0 {name=l252 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MPB8 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MPB8 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l253 lab=bpbd}
 C {lab_pin.sym} 620 1230 0 0 {name=l254 lab=vss}
 C {lab_pin.sym} 580 1200 0 0 {name=l255 lab=bpbd}
 C {lab_pin.sym} 620 1200 0 0 {name=l256 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MPB9 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MPB9 L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l257 lab=gpb}
 C {lab_pin.sym} 820 1230 0 0 {name=l258 lab=vss}
 C {lab_pin.sym} 780 1200 0 0 {name=l259 lab=bpbd}
@@ -371,19 +371,19 @@ C {lab_pin.sym} 200 1370 0 0 {name=l264 lab=refn}
 C {lab_pin.sym} 200 1430 0 0 {name=l265 lab=tail}
 C {lab_pin.sym} 180 1400 0 0 {name=l266 lab=vss}
 T {30 k, refn 0.15 V above tail} 140 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=C1 W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=C1 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 1370 0 0 {name=l267 lab=gna}
 C {lab_pin.sym} 400 1430 0 0 {name=l268 lab=vss}
 T {booster compensation} 340 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1400 0 0 {name=C2 W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1400 0 0 {name=C2 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 1370 0 0 {name=l269 lab=gnb}
 C {lab_pin.sym} 600 1430 0 0 {name=l270 lab=vss}
 T {booster compensation} 540 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1400 0 0 {name=C3 W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1400 0 0 {name=C3 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 1370 0 0 {name=l271 lab=gpa}
 C {lab_pin.sym} 800 1430 0 0 {name=l272 lab=vss}
 T {booster compensation} 740 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1400 0 0 {name=C4 W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1400 0 0 {name=C4 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 1370 0 0 {name=l273 lab=gpb}
 C {lab_pin.sym} 1000 1430 0 0 {name=l274 lab=vss}
 T {booster compensation} 940 1445 0 0 0.2 0.2 {}
