@@ -26,24 +26,24 @@ Xdut vdd vss snp snn outp outn cmc cmbias ibias ota
 Vinp   bp   vcm  dc 0 ac 0.5
 Einn   bn   vcm  bp vcm -1
 
-XCfp   outp snn  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-XCfn   outn snp  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-XCsp   snp  bp   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-XCsn   snn  bn   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+XCfp   outp snn  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCfn   outn snp  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCsp   snp  bp   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCsn   snn  bn   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 Rsp    snp  vcmi 1e12
 Rsn    snn  vcmi 1e12
 
 * next-stage sampling copy
-XLp1   outp vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1 m=1
-XLp2   outp vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1 m=1
-XLn1   outn vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1 m=1
-XLn2   outn vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1 m=1
+XLp1   outp vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLp2   outp vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLn1   outn vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLn2   outn vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
 
 * cmfb sense capacitors, C1 across C2 in phase 2
-XC2p   outp cmc  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
-XC2n   outn cmc  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
-XC1p   outp cmc  sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
-XC1n   outn cmc  sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+XC2p   outp cmc  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+XC2n   outn cmc  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+XC1p   outp cmc  sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
+XC1n   outn cmc  sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
 
 * The switched-capacitor CMFB has no DC path, so its converged relation is
 * applied through 1 Tohm, which keeps the source out of the AC solution.
@@ -55,7 +55,7 @@ Rcm    cmx  cmc  1e12
 * --------------------------------------------------------------------------
 
 * 1 uA at 1 MHz into one 11 um MIM capacitor gives this corner's Cs and Cf.
-XCm    cm   0    sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+XCm    cm   0    sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 Rcm0   cm   0    1e12
 Icm    0    cm   dc 0 ac 1u
 Btemp  tk   0    v = temper + 273.15

@@ -38,24 +38,24 @@ Vacn   acn  0    dc 0 ac -0.5
 Cdp    snp  0    1f
 Cdn    snn  0    1f
 
-XCfp   outp snn  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-XCfn   outn snp  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-XCsp   snp  vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-XCsn   snn  vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+XCfp   outp snn  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCfn   outn snp  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCsp   snp  vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCsn   snn  vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 Rsp    snp  vcmi 1e12
 Rsn    snn  vcmi 1e12
 
 * next-stage sampling copy
-XLp1   outp vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1 m=1
-XLp2   outp vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1 m=1
-XLn1   outn vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1 m=1
-XLn2   outn vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1 m=1
+XLp1   outp vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLp2   outp vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLn1   outn vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLn2   outn vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
 
 * cmfb sense capacitors, C1 across C2 in phase 2
-XC2p   outp cms  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
-XC2n   outn cms  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
-XC1p   outp cms  sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
-XC1n   outn cms  sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+XC2p   outp cms  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+XC2n   outn cms  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+XC1p   outp cms  sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
+XC1n   outn cms  sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
 
 * --------------------------------------------------------------------------
 * CMFB operating point

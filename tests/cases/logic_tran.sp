@@ -75,7 +75,7 @@ crst_b    rst_b    0 50f
 * --------------------------------------------------------------------------
 
 * Gaps are taken at 10 % of vdd on both edges, so each switch is nearly off
-* before the next one starts to turn on. The lead is taken at 50 %.
+* before the next one starts to turn on. The ph1e-to-ph1 interval is taken at 50 %.
 .control
 set num_threads=1
 save ph1 ph1e ph2 comp_clk dp dz dm d1 d0
