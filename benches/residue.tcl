@@ -19,6 +19,11 @@ proc expected_code {vin} {
     return 0
 }
 
+proc allowed_code {vin code} {
+    if {$::judge eq "ideal"} { return [expr {$code == [expected_code $vin]}] }
+    return [expr {abs(2.0 * $vin - $code * $::vref) <= $::vref}]
+}
+
 proc stage_code {d1 d0} {
     switch -- "$d1$d0" {
         10 { return 1 }
@@ -37,7 +42,18 @@ proc bit {volts} {
 # --------------------------------------------------------------------------
 
 if {![info exists env(SIGNOFF_VDD)]} { set env(SIGNOFF_VDD) 1.8 }
-set log [expr {$argc > 0 ? [lindex $argv 0] : [file join [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}] run.log]}]
+
+# Near a threshold the redundancy accepts either code, so threshold runs
+# (-judge dac) check the residue against the code that the DAC used.
+set judge ideal
+set arguments $argv
+if {[lindex $arguments 0] eq "-judge"} {
+    set judge [lindex $arguments 1]
+    set arguments [lrange $arguments 2 end]
+    if {$judge ni {ideal dac}} { fail "unknown judge '$judge'" }
+}
+if {[llength $arguments] > 1} { fail "usage: residue.tcl ?-judge ideal|dac? ?log?" }
+set log [expr {[llength $arguments] ? [lindex $arguments 0] : [file join [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}] run.log]}]
 if {[catch {open $log} channel]} { fail "cannot read $log" }
 set conversions {}
 foreach line [split [read $channel] "\n"] {
@@ -60,13 +76,17 @@ if {[llength $conversions] == 0} { fail "no conversion in $log" }
 set wrong_codes 0
 set errors_v {}
 set wrong {}
+set codes {}
+set ideal_v {}
 foreach conversion $conversions {
     lassign $conversion vin vres d1 d0 cm
     set code [stage_code $d1 $d0]
-    set bad [expr {$code eq "" || $code != [expected_code $vin]}]
+    set bad [expr {$code eq "" || ![allowed_code $vin $code]}]
     incr wrong_codes $bad
     lappend wrong $bad
     if {$code eq ""} { set code 0 }
+    lappend codes $code
+    lappend ideal_v [expr {2.0 * $vin - $code * $vref}]
     lappend errors_v [expr {$vres - (2.0 * $vin - $code * $vref)}]
 }
 set offset [expr {[tcl::mathop::+ {*}$errors_v] / [llength $errors_v]}]
@@ -79,14 +99,14 @@ foreach error $errors_v bad $wrong {
 }
 
 # --------------------------------------------------------------------------
-# Interstage gain from the conversions with D = 0
+# Interstage gain from the conversions that used D = 0
 # --------------------------------------------------------------------------
 
 set xs {}
 set ys {}
-foreach conversion $conversions {
+foreach conversion $conversions code $codes {
     lassign $conversion vin vres
-    if {[expected_code $vin] == 0} {
+    if {$code == 0} {
         lappend xs $vin
         lappend ys $vres
     }
@@ -104,6 +124,57 @@ if {[llength $xs] >= 2} {
     }
     if {$sxx > 0} {
         set gain_line "gain_error_pct = [format %.6f [expr {($sxy / $sxx / 2.0 - 1.0) * 100.0}]]"
+    }
+}
+
+# --------------------------------------------------------------------------
+# Code step: error = a + b * residue + c * D, least squares
+# --------------------------------------------------------------------------
+
+# The gain term b takes finite gain and Cs/Cf, so c is the step that a
+# reference drop leaves between code regions.
+proc solve3 {matrix vector} {
+    for {set col 0} {$col < 3} {incr col} {
+        set pivot $col
+        for {set row $col} {$row < 3} {incr row} {
+            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $pivot $col])} { set pivot $row }
+        }
+        if {abs([lindex $matrix $pivot $col]) < 1e-12} { return "" }
+        set swap [lindex $matrix $col]
+        lset matrix $col [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        set swap [lindex $vector $col]
+        lset vector $col [lindex $vector $pivot]
+        lset vector $pivot $swap
+        for {set row 0} {$row < 3} {incr row} {
+            if {$row == $col} continue
+            set factor [expr {[lindex $matrix $row $col] / [lindex $matrix $col $col]}]
+            for {set k 0} {$k < 3} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $col $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $col]}]
+        }
+    }
+    return [lmap k {0 1 2} {expr {[lindex $vector $k] / [lindex $matrix $k $k]}}]
+}
+
+set step_line ""
+if {[llength [lsort -unique $codes]] == 3 && [llength $codes] >= 4} {
+    set matrix {{0.0 0.0 0.0} {0.0 0.0 0.0} {0.0 0.0 0.0}}
+    set vector {0.0 0.0 0.0}
+    foreach error $errors_v ideal $ideal_v code $codes {
+        set basis [list 1.0 $ideal $code]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+            lset vector $i [expr {[lindex $vector $i] + [lindex $basis $i] * $error}]
+        }
+    }
+    set fit [solve3 $matrix $vector]
+    if {$fit ne ""} {
+        set step [lindex $fit 2]
+        set step_line "code_step_mv = [format %.5f [expr {$step * 1000.0}]]\ncode_step_pct = [format %.6f [expr {abs($step) / $span * 100.0}]]"
     }
 }
 
@@ -126,3 +197,4 @@ puts "offset_mv = [format %.4f [expr {$offset * 1000.0}]]"
 puts "cm_first_mv = [format %.3f $first_cm]"
 puts "cm_error_mv = [format %.3f $worst_cm]"
 if {$gain_line ne ""} { puts $gain_line }
+if {$step_line ne ""} { puts $step_line }

@@ -21,8 +21,8 @@ if {[file exists $known_misses]} {
     close $channel
 }
 
-proc residue {log} {
-    set status [catch {exec tclsh [file join $::root benches residue.tcl] [file join $::cases $log] 2>@1} output]
+proc residue {log args} {
+    set status [catch {exec tclsh [file join $::root benches residue.tcl] {*}$args [file join $::cases $log] 2>@1} output]
     set figures {}
     foreach line [split $output "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
@@ -80,6 +80,19 @@ check residue_wrong_code {$status == 0 && [dict get $figures wrong_codes] == 1 &
 lassign [residue residue_off_limit.log] status figures
 check residue_off_limit {$status == 0 && [dict get $figures errors] == 1 && [near [dict get $figures residue_error_pct] 0.375 1e-6]}
 
+lassign [residue residue_step.log] status figures
+check residue_step_known {$status == 0 && [near [dict get $figures code_step_pct] 0.02 1e-6] && [near [dict get $figures gain_error_pct] -0.1 1e-6]}
+check residue_step_sign {[near [dict get $figures code_step_mv] 0.2 1e-5]}
+
+lassign [residue residue_gain.log] status figures
+check residue_step_needs_three_codes {$status == 0 && ![dict exists $figures code_step_pct]}
+
+# Either code is accepted near a threshold when judged against the DAC's code
+lassign [residue residue_dac.log -judge dac] status figures
+check residue_dac_judge {$status == 0 && [dict get $figures wrong_codes] == 1 && [dict get $figures errors] == 1 && [near [dict get $figures residue_error_pct] 0.0 1e-6]}
+lassign [residue residue_dac.log] status figures
+check residue_ideal_judge {$status == 0 && [dict get $figures wrong_codes] == 3}
+
 # --------------------------------------------------------------------------
 # Both orders
 # --------------------------------------------------------------------------
@@ -92,6 +105,12 @@ foreach log {residue_off_limit.log residue_gain.log} {
     check "residue_order_[file rootname $log]" {$status == 0 && [dict get $forward residue_error_pct] == [dict get $backward residue_error_pct] && [dict get $forward errors] == [dict get $backward errors]}
 }
 
+lassign [residue residue_step.log] status forward
+set path [reversed residue_step.log]
+lassign [residue $path] status backward
+file delete $path
+check residue_order_step {$status == 0 && [near [dict get $backward code_step_pct] [dict get $forward code_step_pct] 1e-9]}
+
 # --------------------------------------------------------------------------
 # Garbled and missing input must fail
 # --------------------------------------------------------------------------
@@ -99,6 +118,11 @@ foreach log {residue_off_limit.log residue_gain.log} {
 foreach log {residue_garbled.log residue_short_line.log residue_empty.log residue_absent.log} {
     lassign [residue $log] status figures
     check "rejects_[file rootname $log]" {$status != 0 && ![dict exists $figures errors]}
+}
+
+foreach judge {none ""} {
+    lassign [residue residue_known.log -judge {*}$judge] status figures
+    check "rejects_judge_[expr {$judge eq "" ? "missing" : $judge}]" {$status != 0 && ![dict exists $figures errors]}
 }
 
 if {[llength $missed]} { puts "listed misses: [join $missed {, }]" }
