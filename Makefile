@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic stage test clean
+.PHONY: all netlists logic stage test crossings clean
 
 all: netlists logic stage
 
@@ -46,6 +46,12 @@ stage: netlists logic
 test: netlists logic
 	tclsh tests/run_tests.tcl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Outside CI: the shortest bench of each block at the crossing corners.
+# The verdict is recorded, failures too, so the exit status is kept apart.
+crossings: netlists logic
+	@mkdir -p build
+	signoff run crossings/mdac.toml 2>&1 | tee build/crossings.log; test $${PIPESTATUS[0]} -le 1
 
 clean:
 	rm -rf build
