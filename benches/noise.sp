@@ -1,19 +1,43 @@
-* noise.sp  ota noise in the amplify phase
+amplify-phase noise of the ota
 * ==========================================================================
 * noise.sp        input-referred noise of the amplify phase
 * ==========================================================================
 
-.param vcm=0.9 vcmi=0.95
+.include ../build/xschem/bias.spice
+
+* --------------------------------------------------------------------------
+* Parameters
+* --------------------------------------------------------------------------
+
+.param vcm = 0.9
+
+* Headroom margins: vdsat of the device in the ss schematic run plus 50 mV.
+* ss has the least headroom, and tt and ff keep over 50 mV above their own
+* vdsat with these values.
+.param m_tail    = 0.21
+.param m_pair    = 0.115
+.param m_casc_n  = 0.12
+.param m_casc_p  = 0.21
+.param m_load    = 0.20
+.param m_bn_sink = 0.42
+.param m_bn_top  = 0.36
+.param m_bn_bot  = 0.17
+.param m_bp_src  = 0.27
+.param m_bp_top  = 0.18
+.param m_bp_bot  = 0.23
+.csparam m_tail = {m_tail} m_pair = {m_pair} m_casc_n = {m_casc_n} m_casc_p = {m_casc_p}
+.csparam m_load = {m_load} m_bn_sink = {m_bn_sink} m_bn_top = {m_bn_top} m_bn_bot = {m_bn_bot}
+.csparam m_bp_src = {m_bp_src} m_bp_top = {m_bp_top} m_bp_bot = {m_bp_bot}
 
 * --------------------------------------------------------------------------
 * Supplies and bias
 * --------------------------------------------------------------------------
 
-Vdd    vdd  0  {vdd}
-Vss    vss  0  0
-Vcm    vcm  0  {vcm}
-Vcmi   vcmi 0  {vcmi}
-Ibias  vdd  ibias  10u
+Vdd    vdd   0     {vdd}
+Vss    vss   0     0
+Vcm    vcm   0     {vcm}
+
+xbias  vdd vss ibias vcmi bias
 
 Xdut vdd vss snp snn outp outn cmc cmbias ibias ota
 
@@ -23,50 +47,47 @@ Xdut vdd vss snp snn outp outn cmc cmbias ibias ota
 
 * The differential input drives the Cs bottom plates, so the closed-loop
 * gain is Cs/Cf and .noise has an input to refer to.
-Vinp   bp   vcm  dc 0 ac 0.5
-Einn   bn   vcm  bp vcm -1
+Vinp   bp    vcm   dc 0 ac 0.5
+Einn   bn    vcm   bp vcm -1
 
-XCfp   outp snn  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCfn   outn snp  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCsp   snp  bp   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCsn   snn  bn   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-Rsp    snp  vcmi 1e12
-Rsn    snn  vcmi 1e12
+XCfp   outp  snn   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCfn   outn  snp   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCsp   snp   bp    sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCsn   snn   bn    sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+Rsp    snp   vcmi  1e12
+Rsn    snn   vcmi  1e12
 
 * next-stage sampling copy
-XLp1   outp vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
-XLp2   outp vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
-XLn1   outn vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
-XLn2   outn vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLp1   outp  vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLp2   outp  vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLn1   outn  vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLn2   outn  vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
 
-* cmfb sense capacitors, C1 across C2 in phase 2
-XC2p   outp cmc  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
-XC2n   outn cmc  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
-XC1p   outp cmc  sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
-XC1n   outn cmc  sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
+* cmfb sense capacitors, C1 across C2
+XC2p   outp  cmc   sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+XC2n   outn  cmc   sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+XC1p   outp  cmc   sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
+XC1n   outn  cmc   sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
 
 * The switched-capacitor CMFB has no DC path, so its converged relation is
 * applied through 1 Tohm, which keeps the source out of the AC solution.
-Ecm    cmx  0    vol='v(cmbias) + (v(outp) + v(outn))/2 - v(vcm)'
-Rcm    cmx  cmc  1e12
+Ecm    cmx   0     vol='v(cmbias) + (v(outp) + v(outn))/2 - v(vcm)'
+Rcm    cmx   cmc   1e12
 
 * --------------------------------------------------------------------------
 * Capacitance and temperature probes
 * --------------------------------------------------------------------------
 
 * 1 uA at 1 MHz into one 11 um MIM capacitor gives this corner's Cs and Cf.
-XCm    cm   0    sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-Rcm0   cm   0    1e12
-Icm    0    cm   dc 0 ac 1u
-Btemp  tk   0    v = temper + 273.15
-Rtk    tk   0    1
+XCm    cm    0     sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+Rcm0   cm    0     1e12
+Icm    0     cm    dc 0 ac 1u
+Btemp  tk    0     v = temper + 273.15
+Rtk    tk    0     1
 
 .control
 set filetype=ascii
-save all @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmc4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmc4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save all
 
 * ------------------------------------------------------------------------
 * Operating point
@@ -76,21 +97,63 @@ op
 let out_cm_mv = 1000 * ((v(outp) + v(outn))/2 - v(vcm))
 let cmc_v = v(cmc)
 let cmbias_v = v(cmbias)
+let vcmi_v = v(vcmi)
+let tail_v = v(xdut.tail)
+let refn_v = v(xdut.refn)
+let refp_v = v(xdut.refp)
 let temp_k = v(tk)
-let casc_n1 = @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-let casc_n2 = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-let casc_p3 = abs(@m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let casc_p4 = abs(@m.xdut.xmc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-print out_cm_mv cmc_v cmbias_v temp_k casc_n1 casc_n2 casc_p3 casc_p4
+
+* headroom of every stacked device, less its margin
+let hr_tail    = v(xdut.tail) - m_tail
+let hr_pair_a  = v(xdut.xa) - v(xdut.tail) - m_pair
+let hr_pair_b  = v(xdut.xb) - v(xdut.tail) - m_pair
+let hr_casc_n1 = v(outn) - v(xdut.xa) - m_casc_n
+let hr_casc_n2 = v(outp) - v(xdut.xb) - m_casc_n
+let hr_casc_p3 = v(xdut.ya) - v(outn) - m_casc_p
+let hr_casc_p4 = v(xdut.yb) - v(outp) - m_casc_p
+let hr_load_1  = v(vdd) - v(xdut.ya) - m_load
+let hr_load_2  = v(vdd) - v(xdut.yb) - m_load
+let hr_bna_snk = v(xdut.bnaf2) - m_bn_sink
+let hr_bnb_snk = v(xdut.bnbf2) - m_bn_sink
+let hr_bpa_src = v(vdd) - v(xdut.bpaf2) - m_bp_src
+let hr_bpb_src = v(vdd) - v(xdut.bpbf2) - m_bp_src
+
+* booster outputs and the range each can drive
+let gna_v   = v(xdut.gna)
+let gnb_v   = v(xdut.gnb)
+let gn_min  = v(xdut.bnaf2) + m_bn_bot
+let gn_max  = v(vdd) - m_bn_top
+let gpa_v   = v(xdut.gpa)
+let gpb_v   = v(xdut.gpb)
+let gp_min  = m_bp_bot
+let gp_max  = v(xdut.bpaf2) - m_bp_top
+let hr_gna_lo = gna_v - gn_min
+let hr_gna_hi = gn_max - gna_v
+let hr_gnb_lo = gnb_v - v(xdut.bnbf2) - m_bn_bot
+let hr_gnb_hi = gn_max - gnb_v
+let hr_gpa_lo = gpa_v - gp_min
+let hr_gpa_hi = gp_max - gpa_v
+let hr_gpb_lo = gpb_v - gp_min
+let hr_gpb_hi = v(xdut.bpbf2) - m_bp_top - gpb_v
+
+print out_cm_mv cmc_v cmbias_v vcmi_v tail_v refn_v refp_v temp_k
+print gn_min gna_v gn_max gp_min gpa_v gp_max
+print hr_tail hr_pair_a hr_casc_n1 hr_casc_p3 hr_load_1 hr_bna_snk hr_bpa_src
+print hr_gna_lo hr_gna_hi hr_gpa_lo hr_gpa_hi
 
 * A wrong DC state ends the run with an error line, which voids every figure.
-if abs(out_cm_mv) > 20
-  echo "ERROR: output common mode off vcm by more than 20 mV"
+if abs(out_cm_mv) > 5
+  echo "ERROR: output common mode off vcm by more than 5 mV"
 end
-foreach margin casc_n1 casc_n2 casc_p3 casc_p4
-  if $margin < 0
-    echo "ERROR: a cascode is out of saturation"
+let hr_min = hr_tail
+foreach margin hr_pair_a hr_pair_b hr_casc_n1 hr_casc_n2 hr_casc_p3 hr_casc_p4 hr_load_1 hr_load_2 hr_bna_snk hr_bnb_snk hr_bpa_src hr_bpb_src hr_gna_lo hr_gna_hi hr_gnb_lo hr_gnb_hi hr_gpa_lo hr_gpa_hi hr_gpb_lo hr_gpb_hi
+  if $margin < hr_min
+    let hr_min = $margin
   end
+end
+print hr_min
+if hr_min < 0
+  echo "ERROR: a stacked device or booster output is short of its margin"
 end
 
 * ------------------------------------------------------------------------

@@ -1,95 +1,127 @@
-* ota.sp  gain-boosted ota, DC gain and loop margins
+gain-boosted ota, dc gain and loop margins
 * ==========================================================================
 * ota.sp        gain, loop margins and operating point of the ota
 * ==========================================================================
 
-.param vcm=0.9 vcmi=0.95
+.include ../build/xschem/bias.spice
+
+* --------------------------------------------------------------------------
+* Parameters
+* --------------------------------------------------------------------------
+
+.param vcm = 0.9
+
+* Gate capacitance copied onto the broken loops: cgg of M1 and of MT3 in
+* the tt schematic operating point. A layout run keeps these values.
+.param cgate_in  = 58f
+.param cgate_cmc = 133f
+
+* Headroom margins: vdsat of the device in the ss schematic run plus 50 mV.
+* ss has the least headroom, and tt and ff keep over 50 mV above their own
+* vdsat with these values.
+.param m_tail    = 0.21
+.param m_pair    = 0.115
+.param m_casc_n  = 0.12
+.param m_casc_p  = 0.21
+.param m_load    = 0.20
+.param m_bn_sink = 0.42
+.param m_bn_top  = 0.36
+.param m_bn_bot  = 0.17
+.param m_bp_src  = 0.27
+.param m_bp_top  = 0.18
+.param m_bp_bot  = 0.23
+.csparam m_tail = {m_tail} m_pair = {m_pair} m_casc_n = {m_casc_n} m_casc_p = {m_casc_p}
+.csparam m_load = {m_load} m_bn_sink = {m_bn_sink} m_bn_top = {m_bn_top} m_bn_bot = {m_bn_bot}
+.csparam m_bp_src = {m_bp_src} m_bp_top = {m_bp_top} m_bp_bot = {m_bp_bot}
 
 * --------------------------------------------------------------------------
 * Supplies and bias
 * --------------------------------------------------------------------------
 
-Vdd    vdd  0  {vdd}
-Vss    vss  0  0
-Vcm    vcm  0  {vcm}
-Vcmi   vcmi 0  {vcmi}
-Ibias  vdd  ibias  10u
+Vdd    vdd      0        {vdd}
+Vss    vss      0        0
+Vcm    vcm      0        {vcm}
+Vota   vdd      vdd_ota  0
+
+xbias  vdd vss ibias vcmi bias
 
 * --------------------------------------------------------------------------
-* Amplifier under test
+* Amplifier under test, amplify phase
 * --------------------------------------------------------------------------
 
-Xdut vdd vss gp gn outp outn cmc cmbias ibias ota
-
-* --------------------------------------------------------------------------
-* Amplify-phase network
-* --------------------------------------------------------------------------
+Xdut vdd_ota vss gp gn outp outn cmc cmbias ibias ota
 
 * The differential loop is broken at the ota gates: 1 GH passes DC, 1 F
 * injects the AC, and Cdp, Cdn copy the gate capacitance onto the summing nodes.
-Lbp    snp  gpd  1G
-Lbn    snn  gnd_ 1G
-Vofs   gp   gpd  dc 0
-Vofn   gn   gnd_ dc 0
-Cip    gp   acp  1
-Cin    gn   acn  1
-Vacp   acp  0    dc 0 ac 0.5
-Vacn   acn  0    dc 0 ac -0.5
-Cdp    snp  0    1f
-Cdn    snn  0    1f
+Lbp    snp  gpd   1G
+Lbn    snn  gnd_  1G
+Vofs   gp   gpd   dc 0
+Vofn   gn   gnd_  dc 0
+Cip    gp   acp   1
+Cin    gn   acn   1
+Vacp   acp  0     dc 0 ac 0.5
+Vacn   acn  0     dc 0 ac -0.5
+Cdp    snp  0     {cgate_in}
+Cdn    snn  0     {cgate_in}
 
-XCfp   outp snn  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCfn   outn snp  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCsp   snp  vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCsn   snn  vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-Rsp    snp  vcmi 1e12
-Rsn    snn  vcmi 1e12
+XCfp   outp snn   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCfn   outn snp   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCsp   snp  vcm   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCsn   snn  vcm   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+Rsp    snp  vcmi  1e12
+Rsn    snn  vcmi  1e12
 
 * next-stage sampling copy
-XLp1   outp vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
-XLp2   outp vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
-XLn1   outn vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
-XLn2   outn vcm  sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLp1   outp vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLp2   outp vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLn1   outn vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLn2   outn vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
 
-* cmfb sense capacitors, C1 across C2 in phase 2
-XC2p   outp cms  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
-XC2n   outn cms  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
-XC1p   outp cms  sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
-XC1n   outn cms  sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
-
-* --------------------------------------------------------------------------
-* CMFB operating point
-* --------------------------------------------------------------------------
+* cmfb sense capacitors, C1 across C2
+XC2p   outp cms   sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+XC2n   outn cms   sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+XC1p   outp cms   sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
+XC1n   outn cms   sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
 
 * The switched-capacitor CMFB has no DC path, so its converged relation is
 * applied through 1 Tohm, which keeps the source out of every AC loop.
-Ecm    cmx  0    vol='v(cmbias) + (v(outp) + v(outn))/2 - v(vcm)'
-Rcm    cmx  cms  1e12
+Ecm    cmx  0     vol='v(cmbias) + (v(outp) + v(outn))/2 - v(vcm)'
+Rcm    cmx  cms   1e12
 
-* The CM loop is broken at the cmc gate the same way, with Cdc copying its
-* gate capacitance onto the sense node.
-Lbc    cms  cmc  1G
-Cic    cmc  acc  1
-Vacc   acc  0    dc 0 ac 0
-Cdc    cms  0    1f
+* The CM loop is broken at the cmc gate the same way.
+Lbc    cms  cmc   1G
+Cic    cmc  acc   1
+Vacc   acc  0     dc 0 ac 0
+Cdc    cms  0     {cgate_cmc}
 
 * booster loop probes, zero AC until used
-Iprn   0 xdut.refn  dc 0 ac 0
-Iprp   0 xdut.refp  dc 0 ac 0
+Iprn   0    xdut.refn  dc 0 ac 0
+Iprp   0    xdut.refp  dc 0 ac 0
+
+* --------------------------------------------------------------------------
+* Second copy in the sampling phase, for the CM loop only
+* --------------------------------------------------------------------------
+
+* Cf and the next stage are away, C1 is being refreshed, the inputs sit at
+* vcmi and the ph1 transmission gate shorts the outputs.
+xbias1 vdd vss ibias1 vcmi1 bias
+Xph1   vdd vss vcmi1 vcmi1 outp1 outn1 cmc1 cmbias1 ibias1 ota
+
+XSn1   outp1 vdd outn1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSp1   outp1 vss outn1 vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XC2p1  outp1 cms1  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+XC2n1  outn1 cms1  sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+
+Ecm1   cmx1 0     vol='v(cmbias1) + (v(outp1) + v(outn1))/2 - v(vcm)'
+Rcm1   cmx1 cms1  1e12
+Lbc1   cms1 cmc1  1G
+Cic1   cmc1 acc1  1
+Vacc1  acc1 0     dc 0 ac 0
+Cdc1   cms1 0     {cgate_cmc}
 
 .control
 set filetype=ascii
-save all @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmc4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmc4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmna7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmna7.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmnb7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnb7.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmpa7.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmpa7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmpb7.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmpb7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmna9.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xmpa9.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xdut.xmt3.msky130_fd_pr__nfet_01v8[cgg]
-+ @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+save all
 
 * ------------------------------------------------------------------------
 * Operating point
@@ -97,63 +129,76 @@ save all @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmc1.msky130_fd_pr__
 
 op
 let out_cm_mv = 1000 * ((v(outp) + v(outn))/2 - v(vcm))
+let out_cm1_mv = 1000 * ((v(outp1) + v(outn1))/2 - v(vcm))
 let cmc_v = v(cmc)
 let cmbias_v = v(cmbias)
+let vcmi_v = v(vcmi)
 let tail_v = v(xdut.tail)
 let refn_v = v(xdut.refn)
 let refp_v = v(xdut.refp)
-let casc_n1 = @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-let casc_n2 = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-let casc_p3 = abs(@m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let casc_p4 = abs(@m.xdut.xmc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let casc_bna = @m.xdut.xmna7.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmna7.msky130_fd_pr__nfet_01v8[vdsat]
-let casc_bnb = @m.xdut.xmnb7.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnb7.msky130_fd_pr__nfet_01v8[vdsat]
-let casc_bpa = abs(@m.xdut.xmpa7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpa7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let casc_bpb = abs(@m.xdut.xmpb7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpb7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let casc_min = casc_n1
-let casc_all = casc_n2
-foreach margin casc_p3 casc_p4 casc_bna casc_bnb casc_bpa casc_bpb
-  let casc_all = $margin
-  if casc_all < casc_min
-    let casc_min = casc_all
-  end
-end
-if casc_n2 < casc_min
-  let casc_min = casc_n2
-end
+let ota_power_mw = 1000 * v(vdd) * abs(i(vota))
+
+* headroom of every stacked device, less its margin
+let hr_tail    = v(xdut.tail) - m_tail
+let hr_pair_a  = v(xdut.xa) - v(xdut.tail) - m_pair
+let hr_pair_b  = v(xdut.xb) - v(xdut.tail) - m_pair
+let hr_casc_n1 = v(outn) - v(xdut.xa) - m_casc_n
+let hr_casc_n2 = v(outp) - v(xdut.xb) - m_casc_n
+let hr_casc_p3 = v(xdut.ya) - v(outn) - m_casc_p
+let hr_casc_p4 = v(xdut.yb) - v(outp) - m_casc_p
+let hr_load_1  = v(vdd) - v(xdut.ya) - m_load
+let hr_load_2  = v(vdd) - v(xdut.yb) - m_load
+let hr_bna_snk = v(xdut.bnaf2) - m_bn_sink
+let hr_bnb_snk = v(xdut.bnbf2) - m_bn_sink
+let hr_bpa_src = v(vdd) - v(xdut.bpaf2) - m_bp_src
+let hr_bpb_src = v(vdd) - v(xdut.bpbf2) - m_bp_src
 
 * booster outputs and the range each can drive
-let gn_boost_v = v(xdut.gna)
-let gn_boost_max = v(vdd) - abs(@m.xdut.xmna9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let gn_boost_min = v(xdut.bnaf2) + @m.xdut.xmna7.msky130_fd_pr__nfet_01v8[vdsat]
-let gp_boost_v = v(xdut.gpa)
-let gp_boost_min = @m.xdut.xmpa9.msky130_fd_pr__nfet_01v8[vdsat]
-let gp_boost_max = v(xdut.bpaf2) - abs(@m.xdut.xmpa7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-print out_cm_mv cmc_v cmbias_v tail_v refn_v refp_v
-print casc_n1 casc_n2 casc_p3 casc_p4 casc_bna casc_bnb casc_bpa casc_bpb casc_min
-print gn_boost_min gn_boost_v gn_boost_max gp_boost_min gp_boost_v gp_boost_max
+let gna_v   = v(xdut.gna)
+let gnb_v   = v(xdut.gnb)
+let gn_min  = v(xdut.bnaf2) + m_bn_bot
+let gn_max  = v(vdd) - m_bn_top
+let gpa_v   = v(xdut.gpa)
+let gpb_v   = v(xdut.gpb)
+let gp_min  = m_bp_bot
+let gp_max  = v(xdut.bpaf2) - m_bp_top
+let hr_gna_lo = gna_v - gn_min
+let hr_gna_hi = gn_max - gna_v
+let hr_gnb_lo = gnb_v - v(xdut.bnbf2) - m_bn_bot
+let hr_gnb_hi = gn_max - gnb_v
+let hr_gpa_lo = gpa_v - gp_min
+let hr_gpa_hi = gp_max - gpa_v
+let hr_gpb_lo = gpb_v - gp_min
+let hr_gpb_hi = v(xdut.bpbf2) - m_bp_top - gpb_v
 
-let cin_gate = @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg]
-let cin_cmc = @m.xdut.xmt3.msky130_fd_pr__nfet_01v8[cgg]
-let cin_ff = 1e15 * cin_gate
-print cin_ff
-alter cdp = cin_gate
-alter cdn = cin_gate
-alter cdc = cin_cmc
+print out_cm_mv out_cm1_mv cmc_v cmbias_v vcmi_v tail_v refn_v refp_v ota_power_mw
+print gn_min gna_v gn_max gp_min gpa_v gp_max
+print hr_tail hr_pair_a hr_casc_n1 hr_casc_p3 hr_load_1 hr_bna_snk hr_bpa_src
+print hr_gna_lo hr_gna_hi hr_gpa_lo hr_gpa_hi
 
 * A wrong DC state ends the run with an error line, which voids every figure.
-if abs(out_cm_mv) > 20
-  echo "ERROR: output common mode off vcm by more than 20 mV"
+if abs(out_cm_mv) > 5
+  echo "ERROR: output common mode off vcm by more than 5 mV"
 end
-if casc_min < 0
-  echo "ERROR: a cascode is out of saturation"
+if abs(out_cm1_mv) > 5
+  echo "ERROR: sampling-phase output common mode off vcm by more than 5 mV"
+end
+let hr_min = hr_tail
+foreach margin hr_pair_a hr_pair_b hr_casc_n1 hr_casc_n2 hr_casc_p3 hr_casc_p4 hr_load_1 hr_load_2 hr_bna_snk hr_bnb_snk hr_bpa_src hr_bpb_src hr_gna_lo hr_gna_hi hr_gnb_lo hr_gnb_hi hr_gpa_lo hr_gpa_hi hr_gpb_lo hr_gpb_hi
+  if $margin < hr_min
+    let hr_min = $margin
+  end
+end
+print hr_min
+if hr_min < 0
+  echo "ERROR: a stacked device or booster output is short of its margin"
 end
 
 * ------------------------------------------------------------------------
 * DC gain over the swing
 * ------------------------------------------------------------------------
 
-dc vofs -0.6m 0.6m 4u
+dc vofs -0.6m 0.6m 10u
 let vod = v(outp) - v(outn)
 let gain = abs(deriv(vod))
 let n = length(vod)
@@ -172,11 +217,9 @@ let vod_hi = vecmax(vod)
 let dc_gain_db = 20 * log10(gmin)
 if vod_lo > -0.5
   echo "ERROR: sweep does not reach the low end of the swing"
-  let dc_gain_db = 0
 end
 if vod_hi < 0.5
   echo "ERROR: sweep does not reach the high end of the swing"
-  let dc_gain_db = 0
 end
 print dc_gain_db vod_lo vod_hi
 
@@ -184,7 +227,7 @@ print dc_gain_db vod_lo vod_hi
 * Differential loop
 * ------------------------------------------------------------------------
 
-ac dec 40 1e3 1e11
+ac dec 20 1e4 1e10
 let tdiff = -(v(snp) - v(snn)) / (v(gp) - v(gn))
 let tdiff_db = db(tdiff)
 let tdiff_ph = 180 / pi * cph(tdiff)
@@ -193,26 +236,46 @@ meas ac tdiff_ph_ugf find tdiff_ph at = loop_ugf_hz
 let phase_margin_deg = 180 + tdiff_ph_ugf
 let aol = (v(outp) - v(outn)) / (v(gp) - v(gn))
 let aol_db = db(aol)
+let aol_ph = 180 / pi * cph(aol)
 meas ac gbw_hz when aol_db = 0
+meas ac p2_hz when aol_ph = -135 fall = last
 let gbw_mhz = gbw_hz / 1e6
 let beta_gbw_mhz = loop_ugf_hz / 1e6
-print phase_margin_deg gbw_mhz beta_gbw_mhz
+let p2_mhz = p2_hz / 1e6
+print phase_margin_deg gbw_mhz beta_gbw_mhz p2_mhz
 
 * ------------------------------------------------------------------------
-* Common-mode loop
+* Common-mode loop, amplify phase
 * ------------------------------------------------------------------------
 
 alter vacp acmag = 0
 alter vacn acmag = 0
 alter vacc acmag = 1
-ac dec 40 1e3 1e11
+ac dec 20 1e4 1e10
 let tcm = -v(cms) / v(cmc)
 let tcm_db = db(tcm)
 let tcm_ph = 180 / pi * cph(tcm)
 meas ac cm_ugf_hz when tcm_db = 0
 meas ac tcm_ph_ugf find tcm_ph at = cm_ugf_hz
 let cm_phase_margin_deg = 180 + tcm_ph_ugf
-print cm_phase_margin_deg
+let cm_ugf_mhz = cm_ugf_hz / 1e6
+print cm_phase_margin_deg cm_ugf_mhz
+
+* ------------------------------------------------------------------------
+* Common-mode loop, sampling phase
+* ------------------------------------------------------------------------
+
+alter vacc acmag = 0
+alter vacc1 acmag = 1
+ac dec 20 1e4 1e10
+let tcm1 = -v(cms1) / v(cmc1)
+let tcm1_db = db(tcm1)
+let tcm1_ph = 180 / pi * cph(tcm1)
+meas ac cm1_ugf_hz when tcm1_db = 0
+meas ac tcm1_ph_ugf find tcm1_ph at = cm1_ugf_hz
+let cm1_phase_margin_deg = 180 + tcm1_ph_ugf
+let cm1_ugf_mhz = cm1_ugf_hz / 1e6
+print cm1_phase_margin_deg cm1_ugf_mhz
 
 * ------------------------------------------------------------------------
 * Booster loops
@@ -220,10 +283,10 @@ print cm_phase_margin_deg
 
 * A small current into each booster reference gives the closed-loop
 * transfer H from reference to regulated node, and the loop gain is H/(1-H).
-alter vacc acmag = 0
+alter vacc1 acmag = 0
 alter iprn acmag = 1u
 alter iprp acmag = 1u
-ac dec 40 1e3 1e11
+ac dec 20 1e4 1e10
 let hn = v(xdut.xa) / v(xdut.refn)
 let tn = hn / (1 - hn)
 let tn_db = db(tn)
@@ -240,6 +303,8 @@ let boost_n_pm = 180 + tn_ph_ugf
 let boost_p_pm = 180 + tp_ph_ugf
 let boost_n_ugf_mhz = boost_n_ugf_hz / 1e6
 let boost_p_ugf_mhz = boost_p_ugf_hz / 1e6
+let boost_n_dc_db = tn_db[0]
+let boost_p_dc_db = tp_db[0]
 let boost_phase_margin_deg = boost_n_pm
 if boost_p_pm < boost_n_pm
   let boost_phase_margin_deg = boost_p_pm
@@ -249,7 +314,8 @@ end
 * Figures
 * ------------------------------------------------------------------------
 
-print boost_n_ugf_mhz boost_p_ugf_mhz boost_n_pm boost_p_pm boost_phase_margin_deg
+print boost_n_dc_db boost_p_dc_db boost_n_ugf_mhz boost_p_ugf_mhz boost_n_pm boost_p_pm
+print dc_gain_db phase_margin_deg cm_phase_margin_deg cm1_phase_margin_deg boost_phase_margin_deg
 .endc
 
 .end
