@@ -315,7 +315,7 @@ end
 * ------------------------------------------------------------------------
 
 print boost_n_dc_db boost_p_dc_db boost_n_ugf_mhz boost_p_ugf_mhz boost_n_pm boost_p_pm
-print dc_gain_db phase_margin_deg cm_phase_margin_deg cm1_phase_margin_deg boost_phase_margin_deg
+print boost_phase_margin_deg
 .endc
 
 .end
