@@ -16,7 +16,7 @@ rinn vinn_s vinn 100
 
 .include stage_fixture.sp
 
-.tran 0.1n 300n
+.tran 0.1n 305n
 
 .include conversions.sp
 

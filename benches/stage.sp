@@ -30,7 +30,7 @@ rinn vinn_s vinn 100
 
 .include stage_fixture.sp
 
-.tran 0.1n 1300n
+.tran 0.1n 1305n
 
 .include conversions.sp
 

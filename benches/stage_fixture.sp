@@ -40,22 +40,52 @@ rrst rst_s rst_n 50
 xdut vdd 0 vinp vinn voutp voutn vrefp vrefn vrefp_lad vrefn_lad vcm ph1 ph2 rst_n d1 d0 mdac_stage
 
 * --------------------------------------------------------------------------
-* Next stage: sampling network copy and code loads
+* Next stage: phase logic, sampling network copy and code loads
 * --------------------------------------------------------------------------
 
-vph2b ph2b_s 0 pulse({vdd} 0 25n 100p 100p 23.9n 50n)
-rph2b ph2b_s ph2b 50
+* The next stage's logic runs on swapped phases, so its sampling phase is
+* this stage's amplify phase. Its comparator inputs are tied low. It has
+* a supply of its own to keep its current out of power_mw.
+vdd_next vdd_next 0 {vdd}
+xnext_logic vdd_next 0 ph2 ph1 rst_n 0 0 0 0
++ next_ph1 next_ph1_b next_ph1e next_ph1e_b next_ph2 next_ph2_b next_comp_clk
++ next_dp next_dp_b next_dz next_dz_b next_dm next_dm_b next_d1 next_d0 next_rst next_rst_b mdac_logic
+
+* Bottom-plate sampling: the top plates let go of vnext on next_ph1e, and
+* the bottom plates stop tracking the outputs on next_ph1.
 vnext_src vnext_s 0 0.95
 rnext vnext_s vnext 25
-xnsnp voutp ph2  nsp 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnspp voutp ph2b nsp vdd sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnsnn voutn ph2  nsn 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnspn voutn ph2b nsn vdd sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xncp1 vnext nsp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-xncp2 vnext nsp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-xncn1 vnext nsn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-xncn2 vnext nsn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xnext_bnp voutp next_ph1    next_bp 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xnext_bpp voutp next_ph1_b  next_bp vdd_next sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnext_bnn voutn next_ph1    next_bn 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xnext_bpn voutn next_ph1_b  next_bn vdd_next sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnext_tnp vnext next_ph1e   next_tp 0   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnext_tpp vnext next_ph1e_b next_tp vdd_next sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnext_tnn vnext next_ph1e   next_tn 0   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnext_tpn vnext next_ph1e_b next_tn vdd_next sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnext_cp1 next_tp next_bp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xnext_cp2 next_tp next_bp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xnext_cn1 next_tn next_bn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xnext_cn2 next_tn next_bn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+
+* Unused logic outputs
+xnext_load_ph2    next_ph2      0 0 vdd_next vdd_next next_ph2_load    sky130_fd_sc_hd__inv_1
+xnext_load_ph2_b  next_ph2_b    0 0 vdd_next vdd_next next_ph2_b_load  sky130_fd_sc_hd__inv_1
+xnext_load_clk    next_comp_clk 0 0 vdd_next vdd_next next_clk_load    sky130_fd_sc_hd__inv_1
+xnext_load_dp     next_dp       0 0 vdd_next vdd_next next_dp_load     sky130_fd_sc_hd__inv_1
+xnext_load_dp_b   next_dp_b     0 0 vdd_next vdd_next next_dp_b_load   sky130_fd_sc_hd__inv_1
+xnext_load_dz     next_dz       0 0 vdd_next vdd_next next_dz_load     sky130_fd_sc_hd__inv_1
+xnext_load_dz_b   next_dz_b     0 0 vdd_next vdd_next next_dz_b_load   sky130_fd_sc_hd__inv_1
+xnext_load_dm     next_dm       0 0 vdd_next vdd_next next_dm_load     sky130_fd_sc_hd__inv_1
+xnext_load_dm_b   next_dm_b     0 0 vdd_next vdd_next next_dm_b_load   sky130_fd_sc_hd__inv_1
+xnext_load_d1     next_d1       0 0 vdd_next vdd_next next_d1_load     sky130_fd_sc_hd__inv_1
+xnext_load_d0     next_d0       0 0 vdd_next vdd_next next_d0_load     sky130_fd_sc_hd__inv_1
+xnext_load_rst    next_rst      0 0 vdd_next vdd_next next_rst_load    sky130_fd_sc_hd__inv_1
+xnext_load_rst_b  next_rst_b    0 0 vdd_next vdd_next next_rst_b_load  sky130_fd_sc_hd__inv_1
+
+* Code loads
 xload1 d1 0 0 vdd vdd d1_b sky130_fd_sc_hd__inv_1
 xload0 d0 0 0 vdd vdd d0_b sky130_fd_sc_hd__inv_1
 
 .save v(vdd) v(voutp) v(voutn) v(vinp_s) v(vinn_s) v(d1) v(d0) i(vdd) i(vrefp_src) i(vrefn_src) i(vrefpl_src) i(vrefnl_src) i(vcm_src) v(vrefp) v(vrefn)
+.save v(xdut.ph2_s) v(next_ph1e) v(next_ph1) v(next_tp) v(next_tn) v(next_bp) v(next_bn)

@@ -57,16 +57,19 @@ module mdac_logic (
     // Phase 2 driver
     // ----------------------------------------------------------------------
 
-    logic ph2_delayed, ph1_late, ph2_core;
+    logic ph2_delayed, ph2_held, ph1_late, ph2_core;
 
-    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 ph2_delay      (.A(ph2_in), .X(ph2_delayed));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 ph2_delay      (.A(ph2_in),      .X(ph2_delayed));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 ph2_hold_delay (.A(ph2_delayed), .X(ph2_held));
     (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 ph1_late_delay (.A(ph1),    .X(ph1_late));
 
-    // The delayed copy sets the rising edge, after the register deadline,
-    // and the undelayed input ends phase 2 early. The driven ph1 and ph1e
-    // nets, and ph1 once more through a delay, hold ph2 low at the switch
-    // gates even when the input phases overlap.
-    assign ph2_core = ph2_delayed & ph2_in & ~ph1 & ~ph1_late & ~ph1e;
+    // Both edges come from the delayed copy. The rise lands after the
+    // register deadline, and the fall lets the next stage's top-plate
+    // switch, driven from the undelayed input, open before the feedback
+    // and DAC switches here. The driven ph1 and ph1e nets, and ph1 once
+    // more through a delay, hold ph2 low at the switch gates even when the
+    // input phases overlap.
+    assign ph2_core = (ph2_delayed | ph2_held) & ~ph1 & ~ph1_late & ~ph1e;
 
     (* keep *) sky130_fd_sc_hd__buf_4 ph2_driver   (.A(ph2_core), .X(ph2));
     (* keep *) sky130_fd_sc_hd__inv_4 ph2_b_driver (.A(ph2_core), .Y(ph2_b));
