@@ -52,6 +52,16 @@ vq_lo   q_lo    0   pwl(0 0 173.1n 0 173.2n 1.8 223.1n 1.8 223.2n 0)
 xdut vdd vss ph1_in ph2_in rst_n q_hi done_hi q_lo done_lo ph1 ph1_b ph1e
 + ph1e_b ph2 ph2_b comp_clk dp dp_b dz dz_b dm dm_b d1 d0 rst rst_b mdac_logic
 
+* Next stage's logic on swapped phases, comparator inputs low
+xnext vdd vss ph2_in ph1_in rst_n vss vss vss vss next_ph1 next_ph1_b next_ph1e
++ next_ph1e_b next_ph2 next_ph2_b next_comp_clk next_dp next_dp_b next_dz next_dz_b
++ next_dm next_dm_b next_d1 next_d0 next_rst next_rst_b mdac_logic
+
+cnext_ph1e   next_ph1e   0 50f
+cnext_ph1e_b next_ph1e_b 0 50f
+cnext_ph1    next_ph1    0 50f
+cnext_ph1_b  next_ph1_b  0 50f
+
 cph1      ph1      0 50f
 cph1_b    ph1_b    0 50f
 cph1e     ph1e     0 50f
@@ -75,10 +85,11 @@ crst_b    rst_b    0 50f
 * --------------------------------------------------------------------------
 
 * Gaps are taken at 10 % of vdd on both edges, so each switch is nearly off
-* before the next one starts to turn on. The ph1e-to-ph1 interval is taken at 50 %.
+* before the next one starts to turn on. The ph1e-to-ph1 interval, and the
+* lead of the next stage's ph1e fall over the ph2 fall, are taken at 50 %.
 .control
 set num_threads=1
-save ph1 ph1e ph2 comp_clk dp dz dm d1 d0
+save ph1 ph1e ph2 comp_clk dp dz dm d1 d0 next_ph1e
 tran 20p 250n
 
 let vdd_level = 1.8
@@ -94,6 +105,7 @@ compose want_dm values 0 0 0 1 0
 compose want_cc values 0 1 1 1 1
 
 let lead_min = 1
+let next_lead_min = 1
 let gap_ph1_ph2_min = 1
 let gap_ph2_ph1e_min = 1
 let select_idle_max = 0
@@ -124,12 +136,22 @@ foreach period 0 1 2 3 4
     if gap < gap_ph2_ph1e_min
       let gap_ph2_ph1e_min = gap
     end
+
+    meas tran ph2_mid_fall when v(ph2)=$&mid fall=$&k+1
+    meas tran next_ph1e_fall when v(next_ph1e)=$&mid fall=$&k+1
+    let lead = ph2_mid_fall - next_ph1e_fall
+    if lead < next_lead_min
+      let next_lead_min = lead
+    end
   end
 
+  * ph2 and the selects now fall about 1 ns after the bench ph2, past the
+  * period boundary, so the idle window opens 2 ns into the period.
+  let idle_start = start + 2e-9
   let idle_end = start + 24.5e-9
-  meas tran dp_idle max v(dp) from=$&start to=$&idle_end
-  meas tran dz_idle max v(dz) from=$&start to=$&idle_end
-  meas tran dm_idle max v(dm) from=$&start to=$&idle_end
+  meas tran dp_idle max v(dp) from=$&idle_start to=$&idle_end
+  meas tran dz_idle max v(dz) from=$&idle_start to=$&idle_end
+  meas tran dm_idle max v(dm) from=$&idle_start to=$&idle_end
   let select_idle_max = max(select_idle_max, max(dp_idle, max(dz_idle, dm_idle)))
 
   let sample = start + 48.8e-9
@@ -150,7 +172,7 @@ foreach period 0 1 2 3 4
   let logic_errors = logic_errors + ((comp_clk_{$period} gt mid) ne want_cc[k])
 end
 
-print lead_min gap_ph1_ph2_min gap_ph2_ph1e_min select_idle_max logic_errors
+print lead_min gap_ph1_ph2_min gap_ph2_ph1e_min next_lead_min select_idle_max logic_errors
 .endc
 
 .end
