@@ -145,8 +145,8 @@ foreach period 0 1 2 3 4
     end
   end
 
-  * ph2 and the selects now fall about 1 ns after the bench ph2, past the
-  * period boundary, so the idle window opens 2 ns into the period.
+* ph2 and the selects now fall about 1 ns after the bench ph2, past the
+* period boundary, so the idle window opens 2 ns into the period.
   let idle_start = start + 2e-9
   let idle_end = start + 24.5e-9
   meas tran dp_idle max v(dp) from=$&idle_start to=$&idle_end
