@@ -7,14 +7,16 @@
 run
 let tend = 100n + nconv * 50n
 let mid = v(vdd)[0] / 2
+let high = 0.9 * v(vdd)[0]
 
 * --------------------------------------------------------------------------
 * Per conversion: input at the sample, residue held by the next stage
 * --------------------------------------------------------------------------
 
-* The held residue is read 4 ns after the bench ph2 falls. The next
-* stage's bottom plates have let go by then at every corner, and nothing
-* reconnects its capacitors until the next ph2.
+* The held residue is read as the next stage's bottom-plate gate starts to
+* fall (90% of vdd). Its top plates have let go by then, so the charge on
+* them is fixed, and the bottom plates' own kick, which the real next stage
+* would never see as charge on its summing nodes, is not yet in.
 let vin_diff = v(vinp_s) - v(vinn_s)
 let vheld_diff = (v(next_bp) - v(next_tp)) - (v(next_bn) - v(next_tn))
 let next_lead = 1
@@ -23,10 +25,14 @@ while k < nconv
   let start = 100n + k * 50n
   let ts = start + 21n
   let tr = start + 48.8n
-  let th = start + 53n
   let tedge = start + 40n
+  let bottom_off = -1
+  meas tran bottom_off when v(next_ph1)=$&high fall=1 td=$&tedge
+  if bottom_off < 0
+    echo "ERROR: conversion $&k has no next-stage bottom-plate fall"
+  end
   meas tran vin find vin_diff at=$&ts
-  meas tran vres find vheld_diff at=$&th
+  meas tran vres find vheld_diff at=$&bottom_off
   meas tran vop find v(voutp) at=$&tr
   meas tran von find v(voutn) at=$&tr
   meas tran b1 find v(d1) at=$&tr

@@ -59,10 +59,10 @@ xnext_bnp voutp next_ph1    next_bp 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 a
 xnext_bpp voutp next_ph1_b  next_bp vdd_next sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnext_bnn voutn next_ph1    next_bn 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xnext_bpn voutn next_ph1_b  next_bn vdd_next sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnext_tnp vnext next_ph1e   next_tp 0   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnext_tpp vnext next_ph1e_b next_tp vdd_next sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnext_tnn vnext next_ph1e   next_tn 0   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnext_tpn vnext next_ph1e_b next_tn vdd_next sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnext_tnp vnext next_ph1e   next_tp 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xnext_tpp vnext next_ph1e_b next_tp vdd_next sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnext_tnn vnext next_ph1e   next_tn 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xnext_tpn vnext next_ph1e_b next_tn vdd_next sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnext_cp1 next_tp next_bp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xnext_cp2 next_tp next_bp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xnext_cn1 next_tn next_bn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
