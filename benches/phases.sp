@@ -1,27 +1,21 @@
-mdac_logic transistor check at tt
-
+phase order of the mapped logic on transistors
 * ==========================================================================
-* logic_tran.sp   mdac_logic netlist on transistors at tt
+* phases.sp        phase lead, gaps and codes of mdac_logic
 * ==========================================================================
-
-.options num_threads=1 noinit
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../build/logic/mdac_logic.spice
 
 * --------------------------------------------------------------------------
 * Supply, phases and reset
 * --------------------------------------------------------------------------
 
-vdd     vdd     0   1.8
+vdd     vdd     0   {vdd}
 vss     vss     0   0
 
-vph1    ph1_src 0   pulse(0 1.8 0   100p 100p 21.9n 50n)
-vph2    ph2_src 0   pulse(0 1.8 25n 100p 100p 23.9n 50n)
+vph1    ph1_src 0   pulse(0 {vdd} 0   100p 100p 21.9n 50n)
+vph2    ph2_src 0   pulse(0 {vdd} 25n 100p 100p 23.9n 50n)
 rph1    ph1_src ph1_in 50
 rph2    ph2_src ph2_in 50
 
-vrst    rst_n   0   pwl(0 0 50n 0 50.1n 1.8)
+vrst    rst_n   0   pwl(0 0 50n 0 50.1n {vdd})
 
 * --------------------------------------------------------------------------
 * Comparator stand-ins
@@ -31,19 +25,19 @@ vrst    rst_n   0   pwl(0 0 50n 0 50.1n 1.8)
 * when comp_clk falls. Periods after reset give D = +1, 0, -1, then a late
 * high decision after the deadline that must leave D = 0.
 vdone_hi done_hi 0 pwl(0 0
-+ 23n 0 23.1n 1.8 50.3n 1.8 50.4n 0
-+ 73n 0 73.1n 1.8 100.3n 1.8 100.4n 0
-+ 123n 0 123.1n 1.8 150.3n 1.8 150.4n 0
-+ 173n 0 173.1n 1.8 200.3n 1.8 200.4n 0
-+ 225.5n 0 225.6n 1.8 250.3n 1.8 250.4n 0)
++ 23n 0 23.1n {vdd} 50.3n {vdd} 50.4n 0
++ 73n 0 73.1n {vdd} 100.3n {vdd} 100.4n 0
++ 123n 0 123.1n {vdd} 150.3n {vdd} 150.4n 0
++ 173n 0 173.1n {vdd} 200.3n {vdd} 200.4n 0
++ 225.5n 0 225.6n {vdd} 250.3n {vdd} 250.4n 0)
 vdone_lo done_lo 0 pwl(0 0
-+ 23n 0 23.1n 1.8 50.3n 1.8 50.4n 0
-+ 73n 0 73.1n 1.8 100.3n 1.8 100.4n 0
-+ 123n 0 123.1n 1.8 150.3n 1.8 150.4n 0
-+ 173n 0 173.1n 1.8 200.3n 1.8 200.4n 0
-+ 223n 0 223.1n 1.8 250.3n 1.8 250.4n 0)
-vq_hi   q_hi    0   pwl(0 0 23.1n 0 23.2n 1.8 123.1n 1.8 123.2n 0 225.6n 0 225.7n 1.8)
-vq_lo   q_lo    0   pwl(0 0 173.1n 0 173.2n 1.8 223.1n 1.8 223.2n 0)
++ 23n 0 23.1n {vdd} 50.3n {vdd} 50.4n 0
++ 73n 0 73.1n {vdd} 100.3n {vdd} 100.4n 0
++ 123n 0 123.1n {vdd} 150.3n {vdd} 150.4n 0
++ 173n 0 173.1n {vdd} 200.3n {vdd} 200.4n 0
++ 223n 0 223.1n {vdd} 250.3n {vdd} 250.4n 0)
+vq_hi   q_hi    0   pwl(0 0 23.1n 0 23.2n {vdd} 123.1n {vdd} 123.2n 0 225.6n 0 225.7n {vdd})
+vq_lo   q_lo    0   pwl(0 0 173.1n 0 173.2n {vdd} 223.1n {vdd} 223.2n 0)
 
 * --------------------------------------------------------------------------
 * Device under test and loads
@@ -88,11 +82,10 @@ crst_b    rst_b    0 50f
 * before the next one starts to turn on. The ph1e-to-ph1 interval, and the
 * lead of the next stage's ph1e fall over the ph2 fall, are taken at 50 %.
 .control
-set num_threads=1
-save ph1 ph1e ph2 comp_clk dp dz dm d1 d0 next_ph1e
+save vdd ph1 ph1e ph2 comp_clk dp dz dm d1 d0 next_ph1e
 tran 20p 250n
 
-let vdd_level = 1.8
+let vdd_level = v(vdd)[0]
 let low = 0.1 * vdd_level
 let mid = 0.5 * vdd_level
 
@@ -172,7 +165,11 @@ foreach period 0 1 2 3 4
   let logic_errors = logic_errors + ((comp_clk_{$period} gt mid) ne want_cc[k])
 end
 
-print lead_min gap_ph1_ph2_min gap_ph2_ph1e_min next_lead_min select_idle_max logic_errors
+let ph1e_lead_ns = lead_min * 1e9
+let phase_gap_ns = min(gap_ph1_ph2_min, gap_ph2_ph1e_min) * 1e9
+let next_lead_ns = next_lead_min * 1e9
+let select_idle_v = select_idle_max
+print ph1e_lead_ns phase_gap_ns next_lead_ns select_idle_v logic_errors
 .endc
 
 .end
