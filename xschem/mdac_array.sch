@@ -62,7 +62,7 @@ C {lab_pin.sym} 1580 -30 0 0 {name=l21 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 1540 0 0 1 {name=l22 sig_type=std_logic lab=ph1e}
 C {lab_pin.sym} 1580 30 0 0 {name=l23 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1580 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {top plate, opens first} 1540 45 0 0 0.15 0.15 {}
+T {top plate, opens first, nmos only} 1540 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNOP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=bf_p}
 C {lab_pin.sym} -20 200 0 1 {name=l26 sig_type=std_logic lab=ph2}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 1580 370 0 0 {name=l77 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1540 400 0 1 {name=l78 sig_type=std_logic lab=ph1e}
 C {lab_pin.sym} 1580 430 0 0 {name=l79 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1580 400 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {top plate, opens first} 1540 445 0 0 0.15 0.15 {}
+T {top plate, opens first, nmos only} 1540 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNON L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l81 sig_type=std_logic lab=bf_n}
 C {lab_pin.sym} -20 600 0 1 {name=l82 sig_type=std_logic lab=ph2}
@@ -182,15 +182,23 @@ C {lab_pin.sym} 1840 630 0 0 {name=l109 sig_type=std_logic lab=bs_n}
 C {lab_pin.sym} 1800 600 0 1 {name=l110 sig_type=std_logic lab=dm_b}
 C {lab_pin.sym} 1840 570 0 0 {name=l111 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 1840 600 0 0 {name=l112 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MNSH L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MNSH L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l113 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 800 0 1 {name=l114 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 20 830 0 0 {name=l115 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 800 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {output short in phase 1} -20 845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=MPSH L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output short in phase 1, about 100 ohm so the open-loop ota cannot pull it apart} -20 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=MPSH L=0.15 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 830 0 0 {name=l117 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 240 800 0 1 {name=l118 sig_type=std_logic lab=ph1_b}
 C {lab_pin.sym} 280 770 0 0 {name=l119 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 280 800 0 0 {name=l120 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 800 0 0 {name=MNEQ L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 770 0 0 {name=l500 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 500 800 0 1 {name=l501 sig_type=std_logic lab=ph1e}
+C {lab_pin.sym} 540 830 0 0 {name=l502 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 540 800 0 0 {name=l503 sig_type=std_logic lab=vss}
+T {equalizer, summing nodes equal at the sample} 500 845 0 0 0.15 0.15 {}
+T {The ph1e switches have no pmos halves. ph1e_b rises before ph1e falls, so a pmos half opens first} -400 -140 0 0 0.15 0.15 {}
+T {and its kick reaches the bottom plates before ph1 opens, a 0.3% gain error at tt.} -400 -120 0 0 0.15 0.15 {}
 T {capacitor array with bottom-plate sampling and DAC switches} -400 -80 0 0 0.25 0.25 {}
