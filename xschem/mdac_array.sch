@@ -57,12 +57,12 @@ C {lab_pin.sym} 1320 30 0 0 {name=l17 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 1280 0 0 1 {name=l18 sig_type=std_logic lab=ph1_b}
 C {lab_pin.sym} 1320 -30 0 0 {name=l19 sig_type=std_logic lab=bf_p}
 C {lab_pin.sym} 1320 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 0 0 0 {name=MTP L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 0 0 0 {name=MTP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l21 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 1540 0 0 1 {name=l22 sig_type=std_logic lab=ph1e}
 C {lab_pin.sym} 1580 30 0 0 {name=l23 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1580 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {top plate, opens first, nmos only} 1540 45 0 0 0.15 0.15 {}
+T {top plate, opens first, nmos only; W 8 settles to 0.1 mV at ss} 1540 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNOP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=bf_p}
 C {lab_pin.sym} -20 200 0 1 {name=l26 sig_type=std_logic lab=ph2}
@@ -134,12 +134,12 @@ C {lab_pin.sym} 1320 430 0 0 {name=l73 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 1280 400 0 1 {name=l74 sig_type=std_logic lab=ph1_b}
 C {lab_pin.sym} 1320 370 0 0 {name=l75 sig_type=std_logic lab=bf_n}
 C {lab_pin.sym} 1320 400 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 400 0 0 {name=MTN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 400 0 0 {name=MTN L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 370 0 0 {name=l77 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1540 400 0 1 {name=l78 sig_type=std_logic lab=ph1e}
 C {lab_pin.sym} 1580 430 0 0 {name=l79 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1580 400 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {top plate, opens first, nmos only} 1540 445 0 0 0.15 0.15 {}
+T {top plate, opens first, nmos only; W 8 settles to 0.1 mV at ss} 1540 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNON L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l81 sig_type=std_logic lab=bf_n}
 C {lab_pin.sym} -20 600 0 1 {name=l82 sig_type=std_logic lab=ph2}
