@@ -20,10 +20,11 @@ netlists: $(NETLISTS)
 # Leaf cells
 # --------------------------------------------------------------------------
 
-# xschem needs its own folder under HOME, which CI leaves empty
+# xschem needs its own folder under HOME, which CI leaves empty. Each
+# netlist is a .subckt, so a bench can include a cell that is not listed.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
 
 # --------------------------------------------------------------------------
