@@ -10,9 +10,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic stage test crossings clean
+.PHONY: all netlists logic layout stage test crossings clean
 
-all: netlists logic stage
+all: netlists logic layout stage
 
 netlists: $(NETLISTS)
 
@@ -37,13 +37,26 @@ build/logic/mdac_logic.spice: rtl/mdac_logic.sv scripts/synth_logic.tcl
 	TMPDIR=/tmp yosys -q -c scripts/synth_logic.tcl
 
 # --------------------------------------------------------------------------
+# Layout
+# --------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@test -s $@
+
+# --------------------------------------------------------------------------
 # Runs
 # --------------------------------------------------------------------------
 
 stage: netlists logic
 	signoff sim signoff/mdac.toml stage --corner tt
 
-test: netlists logic
+test: netlists logic layout
 	tclsh tests/run_tests.tcl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -1,0 +1,518 @@
+# ==========================================================================
+# ota.tcl        drawn core of the gain-boosted telescopic OTA
+# ==========================================================================
+
+# --------------------------------------------------------------------------
+# Devices
+# --------------------------------------------------------------------------
+
+# One row per schematic device, sized per drawn unit: every unit is a
+# single-finger device in its own guard ring, and netgen merges the
+# parallel units back into the schematic's W.
+#   name   model  w       l     units  gate    drain   source
+set devices {
+    MT1    n      2.925   1     8      ibias   tail    vss
+    MT2    n      2.925   1     8      ibias   tail    vss
+    MT3    n      2.925   1     8      cmc     tail    vss
+    DT     n      2.925   1     2      vss     vss     vss
+    M1     nl     10      0.25  4      inp     xa      tail
+    M2     nl     10      0.25  4      inn     xb      tail
+    MC1    nl     12      0.3   4      gna     outn    xa
+    MC2    nl     12      0.3   4      gnb     outp    xb
+    DC     nl     12      0.3   2      vss     vss     vss
+    MC3    pl     15      0.5   4      gpa     outn    ya
+    MC4    pl     15      0.5   4      gpb     outp    yb
+    DM     pl     15      0.5   2      vdd     vdd     vdd
+    ML1    pl     20      1     8      vpb     ya      vdd
+    ML2    pl     20      1     8      vpb     yb      vdd
+    DL     pl     20      1     2      vdd     vdd     vdd
+    MB0    n      2       1     1      ibias   ibias   vss
+    MB1    pl     4       1     1      vpbb    vpbb    vdd
+    MB2    n      2       1     1      ibias   vpbb    vss
+    MB3    pl     4       1     1      vpbb    vcnb    vdd
+    MB4    n      0.42    3     1      vcnb    vcnb    vss
+    MB5    pl     1       1     1      vcpb    vcpb    vdd
+    MB6    n      2       1     1      ibias   vcpb    vss
+    MB7    pl     4       0.5   1      vpbc    vpbc    refp
+    MB8    n      2       1     1      ibias   vpbc    vss
+    MB9    pl     4       0.5   1      vpbc    vpb     rb
+    MB10   pl     9.41    1     1      vpb     rb      vdd
+    MB11   n      2       1     1      ibias   vpb     vss
+    MB12   pl     2       1     1      vpbb    refn    vdd
+    MB13   pl     20      1     4      vpb     rc      vdd
+    MB14   pl     16      0.5   2      vpbc    cmbias  rc
+    MB15A  nl     10      0.25  1      inp     cmbias  rz
+    MB15B  nl     10      0.25  1      inn     cmbias  rz
+    MB16A  n      2.925   1     2      ibias   rz      vss
+    MB16B  n      2.63    1     1      ibias   rz      vss
+    MB16C  n      2.635   1     1      ibias   rz      vss
+    MB17   n      2.925   1     2      cmbias  rz      vss
+    MB18   n      0.6     2     1      vnl     vnl     vss
+    MB19   pl     4       1     1      vpbb    vnl     vdd
+    MB20   pl     6       1.5   1      vpl     vpl     vdd
+    MB21   n      2       1     1      ibias   vpl     vss
+    MNA1   pl     8       1     2      vpbb    bnat    vdd
+    MNA2   pl     8       0.5   1      refn    bnaf1   bnat
+    MNA3   pl     8       0.5   1      xa      bnaf2   bnat
+    MNA4   n      2       2     1      vnl     bnaf1   vss
+    MNA5   n      2       2     1      vnl     bnaf2   vss
+    MNA6   n      4       0.5   1      vcnb    bnad    bnaf1
+    MNA7   n      4       0.5   1      vcnb    gna     bnaf2
+    MNA8   pl     6       1.5   1      bnad    bnad    vdd
+    MNA9   pl     6       1.5   1      bnad    gna     vdd
+    MNB1   pl     8       1     2      vpbb    bnbt    vdd
+    MNB2   pl     8       0.5   1      refn    bnbf1   bnbt
+    MNB3   pl     8       0.5   1      xb      bnbf2   bnbt
+    MNB4   n      2       2     1      vnl     bnbf1   vss
+    MNB5   n      2       2     1      vnl     bnbf2   vss
+    MNB6   n      4       0.5   1      vcnb    bnbd    bnbf1
+    MNB7   n      4       0.5   1      vcnb    gnb     bnbf2
+    MNB8   pl     6       1.5   1      bnbd    bnbd    vdd
+    MNB9   pl     6       1.5   1      bnbd    gnb     vdd
+    MPA1   n      4       1     2      ibias   bpat    vss
+    MPA2   n      8       0.5   1      refp    bpaf1   bpat
+    MPA3   n      8       0.5   1      ya      bpaf2   bpat
+    MPA4   pl     12      1.5   2      vpl     bpaf1   vdd
+    MPA5   pl     12      1.5   2      vpl     bpaf2   vdd
+    MPA6   pl     8       0.5   1      vcpb    bpad    bpaf1
+    MPA7   pl     8       0.5   1      vcpb    gpa     bpaf2
+    MPA8   n      2       1     1      bpad    bpad    vss
+    MPA9   n      2       1     1      bpad    gpa     vss
+    MPB1   n      4       1     2      ibias   bpbt    vss
+    MPB2   n      8       0.5   1      refp    bpbf1   bpbt
+    MPB3   n      8       0.5   1      yb      bpbf2   bpbt
+    MPB4   pl     12      1.5   2      vpl     bpbf1   vdd
+    MPB5   pl     12      1.5   2      vpl     bpbf2   vdd
+    MPB6   pl     8       0.5   1      vcpb    bpbd    bpbf1
+    MPB7   pl     8       0.5   1      vcpb    gpb     bpbf2
+    MPB8   n      2       1     1      bpbd    bpbd    vss
+    MPB9   n      2       1     1      bpbd    gpb     vss
+}
+
+# Capacitors give the top plate first, resistors the end at the top.
+#   name   kind   w       l     top     bottom
+set passives {
+    CL1    cap    32      32    outp    vss
+    CL2    cap    32      32    outn    vss
+    C1     cap    6       6     gna     vss
+    C2     cap    6       6     gnb     vss
+    C3     cap    8       8     gpa     vss
+    C4     cap    8       8     gpb     vss
+    R1     res    0.35    28.5  refp    vdd
+    R2     res    0.35    25    tail    refn
+}
+
+# --------------------------------------------------------------------------
+# Floor plan
+# --------------------------------------------------------------------------
+
+# Rows from the bottom, each with the tracks of the channel above it, lowest
+# first. Nets joined by a slash share one track on opposite halves. Gate
+# tracks of the short-channel devices (M1, M2, MC1, MC2, MB15) must lie above
+# their source and drain tracks, because the gate's via stack sits between
+# the two diffusion drops.
+set rows {
+    passive {C3 C1 R1 CL1 CL2 R2 C2 C4}
+        {vss outp outn gna/gnb gpa/gpb refp vdd tail refn}
+    tail {MB0 MB2 MB4 DT MT1 MT1 MT3 MT1 MT1 MT3 MT1 MT1 MT3 MT1 MT1 MT3
+          MT3 MT2 MT2 MT3 MT2 MT2 MT3 MT2 MT2 MT3 MT2 MT2 DT MB6 MB8 MB11}
+        {vss tail ibias cmc vpbb vcnb vcpb vpbc vpb}
+    pair {MPA1 MPA1 MPA2 MPA3 MB15A M1 M2 M2 M1 MB15B MPB3 MPB2 MPB1 MPB1}
+        {vss ibias bpat/bpbt bpaf1/bpbf1 bpaf2/bpbf2 refp ya/yb rz cmbias
+         tail xa xb inp inn}
+    cross {MPA8 MPA9 MNA4 MNA5 MNA6 MNA7 M2 M1 M1 M2 MNB7 MNB6 MNB5 MNB4
+           MPB9 MPB8}
+        {vss bpad/bpbd gpa/gpb vnl bnaf1/bnbf1 bnaf2/bnbf2 vcnb bnad/bnbd
+         gna/gnb tail xa xb inp inn}
+    cascode_n {MB16A MB16A MB17 MB18 DC MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 DC
+               MB21 MB17 MB16B MB16C}
+        {vss ibias rz cmbias vnl vpl xa xb outn outp gna gnb}
+    cascode_p {MNA1 MNA1 MNA2 MNA3 MNA8 MNA9 DM MC3 MC4 MC4 MC3 MC3 MC4 MC4
+               MC3 DM MNB9 MNB8 MNB3 MNB2 MNB1 MNB1}
+        {vdd vpbb bnat/bnbt refn bnaf1/bnbf1 xa/xb bnaf2/bnbf2 bnad/bnbd
+         gna/gnb ya yb outn outp gpa gpb}
+    load {MPA4 MPA4 MPA5 MPA5 DL ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML2 ML1 ML1
+          ML2 ML2 ML1 ML1 ML2 DL MPB5 MPB5 MPB4 MPB4}
+        {vdd vpl bpaf1/bpbf1 bpaf2/bpbf2 ya yb vpb}
+    bias {MPA6 MPA7 MB1 MB3 MB5 MB7 MB12 MB19 MB13 MB14 MB13 MB13 MB14 MB13
+          MB20 MB9 MB10 MPB7 MPB6}
+        {vdd vpbb vcnb vcpb vpbc refp refn vnl bpad/bpbd gpa/gpb bpaf1/bpbf1
+         bpaf2/bpbf2 rc cmbias vpb rb vpl}
+}
+
+# Vertical trunks join the channels, left and right of the rows. Supplies,
+# tail and ibias run on both sides, the A half's nets on the left and the B
+# half's on the right, in mirrored columns counted outwards.
+set trunks {
+    vss     {0 0}    vdd     {1 1}    tail    {2 2}    ibias   {3 3}
+    inp     {4 -}    inn     {- 4}    outp    {5 -}    outn    {- 5}
+    xa      {6 -}    xb      {- 6}    ya      {7 -}    yb      {- 7}
+    gna     {8 -}    gnb     {- 8}    gpa     {9 -}    gpb     {- 9}
+    bnaf1   {10 -}   bnbf1   {- 10}   bnaf2   {11 -}   bnbf2   {- 11}
+    bnad    {12 -}   bnbd    {- 12}   bpaf1   {13 -}   bpbf1   {- 13}
+    bpaf2   {14 -}   bpbf2   {- 14}   bpad    {15 -}   bpbd    {- 15}
+    vpbb    {16 -}   vpbc    {- 16}   vcnb    {17 -}   vpb     {- 17}
+    vcpb    {18 -}   rz      {- 18}   refn    {19 -}   refp    {- 19}
+    vnl     {20 -}   vpl     {- 20}   cmbias  {21 -}   cmc     {- 21}
+}
+
+set ports  {vdd vss inp inn outp outn cmc cmbias ibias}
+set probes {tail refn refp xa xb ya yb gna gnb gpa gpb bnaf2 bnbf2 bpaf2 bpbf2}
+
+# --------------------------------------------------------------------------
+# Drawing rules
+# --------------------------------------------------------------------------
+
+set unit_gap     0.3
+set passive_gap  2.0
+set track_pitch  0.8
+set track_width  0.4
+set drop_width   0.2
+set trunk_width  0.4
+set trunk_pitch  0.8
+set channel_edge 0.6
+set corridor     3.0
+
+set models {
+    n   sky130_fd_pr__nfet_01v8
+    nl  sky130_fd_pr__nfet_01v8_lvt
+    pl  sky130_fd_pr__pfet_01v8_lvt
+}
+
+# --------------------------------------------------------------------------
+# Geometry helpers
+# --------------------------------------------------------------------------
+
+proc grid {value} { return [expr {int(round($value * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# Centres are snapped before the half sizes are added, so that a via
+# never loses a grid step to rounding and drops its cut.
+proc square {layer x y width {height {}}} {
+    if {$height eq {}} { set height $width }
+    set cx [grid $x]
+    set cy [grid $y]
+    set dx [grid [expr {$width/2}]]
+    set dy [grid [expr {$height/2}]]
+    box values [expr {$cx - $dx}] [expr {$cy - $dy}] [expr {$cx + $dx}] [expr {$cy + $dy}]
+    paint $layer
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.26 0.32
+    square m2 $x $y 0.28 0.37
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.28 0.37
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.38 0.32
+    square m4 $x $y 0.4
+    square via3 $x $y 0.32
+}
+
+proc generate {device parameters} {
+    set key [list $device $parameters]
+    if {![dict exists $::generated $key]} {
+        dict set ::generated $key [magic::gencell_makecell sky130::$device {*}$parameters]
+    }
+    return [dict get $::generated $key]
+}
+
+# The generator leaves its cells unsaved, so each one is written once to
+# build/layout/cells to read back where its contacts and ring lie.
+proc shapes {cell} {
+    if {[dict exists $::geometry $cell]} { return [dict get $::geometry $cell] }
+    load $cell
+    save build/layout/cells/$cell
+    set file [open build/layout/cells/$cell.mag]
+    set layer {}
+    set found {}
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend found $layer [list [expr {$x1/200.0}] [expr {$y1/200.0}] \
+                [expr {$x2/200.0}] [expr {$y2/200.0}]]
+        }
+    }
+    close $file
+    dict set ::geometry $cell $found
+    return $found
+}
+
+proc extent {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# --------------------------------------------------------------------------
+# Unit cells
+# --------------------------------------------------------------------------
+
+# Each unit is described by its outline and its drops: net, kind, x and the
+# y where the drop leaves the unit, all relative to the cell's origin.
+proc mos_unit {model w l gate drain source} {
+    set p [sky130::${model}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p botc 0
+    set cell [generate $model $p]
+    set s [shapes $cell]
+    set body [expr {[string match *pfet* $model] ? "vdd" : "vss"}]
+    set ring [dict get $s [expr {$body eq "vdd" ? "nsubdiffcont" : "psubdiffcont"}]]
+    lassign [extent $ring] x1 y1 x2 y2
+    set contacts {}
+    foreach r [dict get $s viali] {
+        lassign $r a b c d
+        lappend contacts [list [expr {($a + $c)/2}] [expr {($b + $d)/2}]]
+    }
+    set contacts [lsort -real -index 1 $contacts]
+    lassign [lindex $contacts end] gate_x gate_y
+    set strips [lsort -real -index 0 [lrange $contacts 0 end-1]]
+    lassign [lindex $strips 0] source_x source_y
+    lassign [lindex $strips 1] drain_x drain_y
+    set ring_x [expr {$x1 + 0.085}]
+    set ring_y [expr {$y2 - 0.085}]
+    return [list $cell [list $x1 $y1 $x2 $y2] [list \
+        [list $source diffusion $source_x $source_y] \
+        [list $drain  diffusion $drain_x  $drain_y] \
+        [list $gate   gate      $gate_x   $gate_y] \
+        [list $body   ring      $ring_x   $ring_y]]]
+}
+
+proc cap_unit {w l top bottom} {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $l
+    set cell [generate sky130_fd_pr__cap_mim_m3_1 $p]
+    set s [shapes $cell]
+    lassign [extent [dict get $s metal3]] x1 y1 x2 y2
+    lassign [extent [dict get $s mimcapcontact]] a b c d
+    set strip [lindex [lsort -real -index 0 [dict get $s via3]] end]
+    set strip_x [expr {([lindex $strip 0] + [lindex $strip 2])/2}]
+    return [list $cell [list $x1 $y1 $x2 $y2] [list \
+        [list $top    plate [expr {($a + $c)/2}] [expr {$d - 0.3}]] \
+        [list $bottom plate $strip_x [expr {[lindex $strip 3] - 0.3}]]]]
+}
+
+# The lower end is carried sideways on metal2 to clear the upper contact.
+proc res_unit {w l top bottom} {
+    set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set p l $l
+    set cell [generate sky130_fd_pr__res_high_po_0p35 $p]
+    set s [shapes $cell]
+    lassign [extent [dict get $s psubdiffcont]] x1 y1 x2 y2
+    set ends [lsort -real -index 1 [dict get $s viali]]
+    set low  [expr {([lindex $ends 0 1] + [lindex $ends 0 3])/2}]
+    set high [expr {([lindex $ends 1 1] + [lindex $ends 1 3])/2}]
+    return [list $cell [list $x1 $y1 $x2 $y2] [list \
+        [list $top    diffusion 0 $high] \
+        [list $bottom jog       0 $low] \
+        [list vss     ring [expr {$x1 + 0.085}] [expr {$y2 - 0.085}]]]]
+}
+
+# --------------------------------------------------------------------------
+# Cell
+# --------------------------------------------------------------------------
+
+file delete -force build/layout/cells
+file mkdir build/layout/cells
+addpath build/layout/cells
+snap internal
+set geometry  [dict create]
+set generated [dict create]
+
+set units [dict create]
+foreach {name model w l count gate drain source} $devices {
+    dict set units $name [mos_unit [dict get $models $model] $w $l $gate $drain $source]
+}
+foreach {name kind w l top bottom} $passives {
+    dict set units $name [${kind}_unit $w $l $top $bottom]
+}
+
+load ota
+box values 0 0 0 0
+
+# --------------------------------------------------------------------------
+# Rows, drops and tracks
+# --------------------------------------------------------------------------
+
+set y 0.0
+set spans [dict create]
+set channels {}
+
+proc drop {kind x y0 y1} {
+    set half [expr {$::drop_width/2}]
+    switch $kind {
+        diffusion {
+            via1 $x $y0
+            rect m2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+            via2 $x $y1
+        }
+        jog {
+            set x2 [expr {$x + 0.6}]
+            via1 $x $y0
+            rect m2 [expr {$x - 0.14}] [expr {$y0 - 0.13}] [expr {$x2 + $half}] [expr {$y0 + 0.13}]
+            rect m2 [expr {$x2 - $half}] $y0 [expr {$x2 + $half}] $y1
+            via2 $x2 $y1
+            return $x2
+        }
+        ring {
+            square mcon $x $y0 0.17
+            square m1 $x $y0 0.32
+            via1 $x $y0
+            rect m2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+            via2 $x $y1
+        }
+        gate {
+            rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$y1 + 0.16}]
+            via1 $x $y1
+            via2 $x $y1
+        }
+        plate {
+            rect m4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] [expr {$y1 + 0.2}]
+            via3 $x $y1
+        }
+    }
+    return $x
+}
+
+foreach {row members tracks} $rows {
+    set gap [expr {$row eq "passive" ? $passive_gap : $unit_gap}]
+    set width [expr {-$gap}]
+    set top 0.0
+    foreach member $members {
+        lassign [lindex [dict get $units $member] 1] x1 y1 x2 y2
+        set width [expr {$width + $x2 - $x1 + $gap}]
+        set top [expr {max($top, $y2 - $y1)}]
+    }
+    puts "row $row: [format %.2f $width] x [format %.2f $top] um"
+
+    set track_y [dict create]
+    set index 0
+    foreach entry $tracks {
+        foreach net [split $entry /] {
+            dict set track_y $net [expr {$y + $top + $channel_edge + $index * $track_pitch}]
+        }
+        incr index
+    }
+    lappend channels $row $track_y
+
+    set x [expr {-$width/2}]
+    foreach member $members {
+        lassign [dict get $units $member] cell outline pins
+        lassign $outline x1 y1 x2 y2
+        set origin_x [expr {$x - $x1}]
+        set origin_y [expr {$y - $y1}]
+        box values [grid $origin_x] [grid $origin_y] [grid $origin_x] [grid $origin_y]
+        getcell $cell child 0 0
+        foreach pin $pins {
+            lassign $pin net kind px py
+            if {![dict exists $track_y $net]} { error "row $row has no track for $net" }
+            set ty [dict get $track_y $net]
+            set dx [drop $kind [expr {$origin_x + $px}] [expr {$origin_y + $py}] $ty]
+            dict lappend spans $row/$net $dx
+        }
+        set x [expr {$x + $x2 - $x1 + $gap}]
+    }
+    set y [expr {$y + $top + 2 * $channel_edge + ($index - 1) * $track_pitch + 1.0}]
+}
+
+# --------------------------------------------------------------------------
+# Trunks
+# --------------------------------------------------------------------------
+
+set half_width 0.0
+foreach {key xs} $spans {
+    foreach value $xs { set half_width [expr {max($half_width, abs($value))}] }
+}
+set inner [expr {$half_width + $corridor}]
+
+proc trunk_x {side column} {
+    set offset [expr {$::inner + $column * $::trunk_pitch}]
+    return [expr {$side eq "left" ? -$offset : $offset}]
+}
+
+set lengths [dict create]
+foreach {row track_y} $channels {
+    dict for {net ty} $track_y {
+        set xs [dict get $spans $row/$net]
+        if {[dict exists $trunks $net]} {
+            lassign [dict get $trunks $net] left right
+            if {$left ne "-"}  { lappend xs [trunk_x left $left] }
+            if {$right ne "-"} { lappend xs [trunk_x right $right] }
+            dict lappend lengths $net $ty
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        set half [expr {$track_width/2}]
+        rect m3 $x1 [expr {$ty - $half}] $x2 [expr {$ty + $half}]
+    }
+}
+
+set label_y [dict create]
+dict for {net columns} $trunks {
+    if {![dict exists $lengths $net]} { error "trunk $net meets no channel" }
+    set ys [dict get $lengths $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    foreach side {left right} column $columns {
+        if {$column eq "-"} { continue }
+        set tx [trunk_x $side $column]
+        set half [expr {$trunk_width/2}]
+        rect m2 [expr {$tx - $half}] $y1 [expr {$tx + $half}] $y2
+        foreach ty $ys { via2 $tx $ty }
+        dict set label_y $net [list $tx $y2]
+    }
+}
+
+# --------------------------------------------------------------------------
+# Labels
+# --------------------------------------------------------------------------
+
+foreach net [concat $ports $probes] {
+    if {[dict exists $label_y $net]} {
+        lassign [dict get $label_y $net] lx ly
+        set ly [expr {$ly - 0.3}]
+        set layer m2
+    } else {
+        foreach {row track_y} $channels {
+            if {[dict exists $track_y $net]} {
+                set ly [dict get $track_y $net]
+                set lx [expr {[lindex [dict get $spans $row/$net] 0]}]
+                set layer m3
+                break
+            }
+        }
+    }
+    box values [grid $lx] [grid $ly] [grid $lx] [grid $ly]
+    label $net c $layer
+    if {$net in $ports} {
+        port make [expr {[lsearch $ports $net] + 1}]
+    }
+}
+
+# --------------------------------------------------------------------------
+# Output
+# --------------------------------------------------------------------------
+
+select top cell
+lassign [box values] llx lly urx ury
+puts [format "ota: %.2f x %.2f um" [expr {($urx - $llx)/200.0}] [expr {($ury - $lly)/200.0}]]
+cellname filepath ota build/layout
+save ota
+gds write build/layout/ota.gds
+quit -noprompt
