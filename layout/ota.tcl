@@ -170,7 +170,7 @@ set track_width  0.4
 set drop_width   0.2
 set trunk_width  0.4
 set trunk_pitch  0.8
-set channel_edge 0.6
+set channel_edge 0.8
 set corridor     3.0
 
 set models {
@@ -203,7 +203,7 @@ proc square {layer x y width {height {}}} {
 }
 
 proc via1 {x y} {
-    square m1 $x $y 0.26 0.32
+    square m1 $x $y 0.32
     square m2 $x $y 0.28 0.37
     square via1 $x $y 0.26
 }
@@ -343,6 +343,7 @@ foreach {name kind w l top bottom} $passives {
     dict set units $name [${kind}_unit $w $l $top $bottom]
 }
 
+cellname create ota
 load ota
 box values 0 0 0 0
 
@@ -354,38 +355,44 @@ set y 0.0
 set spans [dict create]
 set channels {}
 
-proc drop {kind x y0 y1} {
+# A drop closer than 0.5 um to one of its own net stops short of the
+# channel on a metal2 bar to its neighbour, because two via2 cuts that
+# close break the via spacing, and Magic turned a bar at track height
+# into stray via2.
+proc drop {kind x y0 y1 cut} {
     set half [expr {$::drop_width/2}]
     switch $kind {
         diffusion {
             via1 $x $y0
             rect m2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-            via2 $x $y1
         }
         jog {
             set x2 [expr {$x + 0.6}]
             via1 $x $y0
             rect m2 [expr {$x - 0.14}] [expr {$y0 - 0.13}] [expr {$x2 + $half}] [expr {$y0 + 0.13}]
             rect m2 [expr {$x2 - $half}] $y0 [expr {$x2 + $half}] $y1
-            via2 $x2 $y1
-            return $x2
+            set x $x2
         }
         ring {
             square mcon $x $y0 0.17
             square m1 $x $y0 0.32
             via1 $x $y0
             rect m2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-            via2 $x $y1
         }
         gate {
             rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$y1 + 0.16}]
             via1 $x $y1
-            via2 $x $y1
         }
         plate {
             rect m4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] [expr {$y1 + 0.2}]
             via3 $x $y1
+            return $x
         }
+    }
+    if {$cut} {
+        via2 $x $y1
+    } else {
+        square m2 $x $y1 0.28 0.37
     }
     return $x
 }
@@ -399,7 +406,7 @@ foreach {row members tracks} $rows {
         set width [expr {$width + $x2 - $x1 + $gap}]
         set top [expr {max($top, $y2 - $y1)}]
     }
-    puts "row $row: [format %.2f $width] x [format %.2f $top] um"
+    puts "row $row: [format %.2f $width] x [format %.2f $top] um at y [format %.2f $y]"
 
     set track_y [dict create]
     set index 0
@@ -419,11 +426,26 @@ foreach {row members tracks} $rows {
         set origin_y [expr {$y - $y1}]
         box values [grid $origin_x] [grid $origin_y] [grid $origin_x] [grid $origin_y]
         getcell $cell child 0 0
-        foreach pin $pins {
+        set last [dict create]
+        foreach pin [lsort -real -index 2 $pins] {
             lassign $pin net kind px py
             if {![dict exists $track_y $net]} { error "row $row has no track for $net" }
             set ty [dict get $track_y $net]
-            set dx [drop $kind [expr {$origin_x + $px}] [expr {$origin_y + $py}] $ty]
+            set near 0
+            if {[dict exists $last $net]} {
+                lassign [dict get $last $net] lx lkind
+                set near [expr {$px - $lx < 0.5}]
+            }
+            if {$near} {
+                set by [expr {$y + $top + 0.25}]
+                set dx [drop $kind [expr {$origin_x + $px}] [expr {$origin_y + $py}] $by 0]
+                set bx [expr {$origin_x + $lx}]
+                if {$lkind eq "gate"} { via1 $bx $by }
+                rect m2 [expr {$bx - 0.14}] [expr {$by - 0.185}] [expr {$dx + 0.14}] [expr {$by + 0.185}]
+            } else {
+                set dx [drop $kind [expr {$origin_x + $px}] [expr {$origin_y + $py}] $ty 1]
+            }
+            dict set last $net [list $px $kind]
             dict lappend spans $row/$net $dx
         }
         set x [expr {$x + $x2 - $x1 + $gap}]
@@ -486,7 +508,7 @@ dict for {net columns} $trunks {
 foreach net [concat $ports $probes] {
     if {[dict exists $label_y $net]} {
         lassign [dict get $label_y $net] lx ly
-        set ly [expr {$ly - 0.3}]
+        set ly [expr {$ly - 0.05}]
         set layer m2
     } else {
         foreach {row track_y} $channels {
