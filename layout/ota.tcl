@@ -534,7 +534,7 @@ foreach net [concat $ports $probes] {
 select top cell
 lassign [box values] llx lly urx ury
 puts [format "ota: %.2f x %.2f um" [expr {($urx - $llx)/200.0}] [expr {($ury - $lly)/200.0}]]
-cellname filepath ota build/layout
-save ota
 gds write build/layout/ota.gds
+cd build/layout
+save ota
 quit -noprompt
