@@ -335,6 +335,16 @@ snap internal
 set geometry  [dict create]
 set generated [dict create]
 
+set placed [dict create]
+foreach {row members tracks} $rows {
+    foreach member $members { dict incr placed $member }
+}
+foreach {name model w l count gate drain source} $devices {
+    if {![dict exists $placed $name] || [dict get $placed $name] != $count} {
+        error "$name has $count units in the table but a different number in the rows"
+    }
+}
+
 set units [dict create]
 foreach {name model w l count gate drain source} $devices {
     dict set units $name [mos_unit [dict get $models $model] $w $l $gate $drain $source]
@@ -357,8 +367,7 @@ set channels {}
 
 # A drop closer than 0.5 um to one of its own net stops short of the
 # channel on a metal2 bar to its neighbour, because two via2 cuts that
-# close break the via spacing, and Magic turned a bar at track height
-# into stray via2.
+# close break the via spacing.
 proc drop {kind x y0 y1 cut} {
     set half [expr {$::drop_width/2}]
     switch $kind {
