@@ -8,15 +8,18 @@ run
 let tend = 100n + nconv * 50n
 let mid = v(vdd)[0] / 2
 let high = 0.9 * v(vdd)[0]
+let low = 0.1 * v(vdd)[0]
 
 * --------------------------------------------------------------------------
 * Per conversion: input at the sample, residue held by the next stage
 * --------------------------------------------------------------------------
 
-* The held residue is read as the next stage's bottom-plate gate starts to
-* fall (90% of vdd). Its top plates have let go by then, so the charge on
-* them is fixed, and the bottom plates' own kick, which the real next stage
-* would never see as charge on its summing nodes, is not yet in.
+* The held residue is read halfway between the next stage's top plates
+* letting go (gate down to 10% of vdd) and its bottom-plate gates starting
+* to move. The charge on the top plates is fixed from then on, and the
+* bottom plates still follow the settled outputs. A read after the bottom
+* plates let go would add their kick, which the real next stage never sees
+* as charge.
 let vin_diff = v(vinp_s) - v(vinn_s)
 let vheld_diff = (v(next_bp) - v(next_tp)) - (v(next_bn) - v(next_tn))
 let next_lead = 1
@@ -26,13 +29,22 @@ while k < nconv
   let ts = start + 21n
   let tr = start + 48.8n
   let tedge = start + 40n
-  let bottom_off = -1
-  meas tran bottom_off when v(next_ph1)=$&high fall=1 td=$&tedge
-  if bottom_off < 0
-    echo "ERROR: conversion $&k has no next-stage bottom-plate fall"
+  let top_open = -1
+  let bottom_start = -1
+  meas tran top_open when v(next_ph1e)=$&low fall=1 td=$&tedge
+  let bottom_b_start = -1
+  meas tran bottom_start when v(next_ph1)=$&high fall=1 td=$&tedge
+  meas tran bottom_b_start when v(next_ph1_b)=$&low rise=1 td=$&tedge
+  let bottom_start = min(bottom_start, bottom_b_start)
+  if top_open < 0 or bottom_start < 0
+    echo "ERROR: conversion $&k has no next-stage top-plate or bottom-plate fall"
+  end
+  if top_open > bottom_start
+    echo "ERROR: conversion $&k next-stage bottom plates let go before the top plates"
   end
   meas tran vin find vin_diff at=$&ts
-  meas tran vres find vheld_diff at=$&bottom_off
+  let held_at = (top_open + bottom_start) / 2
+  meas tran vres find vheld_diff at=$&held_at
   meas tran vop find v(voutp) at=$&tr
   meas tran von find v(voutn) at=$&tr
   meas tran b1 find v(d1) at=$&tr

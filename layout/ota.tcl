@@ -96,8 +96,8 @@ set passives {
     CL2    cap    32      32    outn    vss
     C1     cap    6       6     gna     vss
     C2     cap    6       6     gnb     vss
-    C3     cap    8       8     gpa     vss
-    C4     cap    8       8     gpb     vss
+    C3     cap    10      10    gpa     vss
+    C4     cap    10      10    gpb     vss
     R1     res    0.35    28.5  refp    vdd
     R2     res    0.35    25    tail    refn
 }
@@ -142,10 +142,12 @@ set rows {
 
 # Vertical trunks join the channels, left and right of the rows. Supplies,
 # tail and ibias run on both sides, the A half's nets on the left and the B
-# half's on the right, in mirrored columns counted outwards.
+# half's on the right, in mirrored columns counted outwards. The outputs run
+# in the outermost columns, well clear of the inputs, because 1.8 fF between
+# an input and an output trunk moved the interstage gain by 0.7%.
 set trunks {
     vss     {0 0}    vdd     {1 1}    tail    {2 2}    ibias   {3 3}
-    inp     {4 -}    inn     {- 4}    outp    {5 -}    outn    {- 5}
+    inp     {4 -}    inn     {- 4}    outp    {22 -}   outn    {- 22}
     xa      {6 -}    xb      {- 6}    ya      {7 -}    yb      {- 7}
     gna     {8 -}    gnb     {- 8}    gpa     {9 -}    gpb     {- 9}
     bnaf1   {10 -}   bnbf1   {- 10}   bnaf2   {11 -}   bnbf2   {- 11}

@@ -39,18 +39,22 @@ xlogic vdd vss ph1 ph2 rst_n q_hi done_hi q_lo done_lo
 * Estimated wire loads, one group per leaf block
 * --------------------------------------------------------------------------
 
-* ota: summing nodes kept short, outputs run to the array and the next stage
-cw_ota_sump   sump   vss 5f
-cw_ota_sumn   sumn   vss 5f
-cw_ota_voutp  voutp  vss 15f
-cw_ota_voutn  voutn  vss 15f
-cw_ota_cmc    cmc    vss 3f
-cw_ota_ib     ib_ota vss 5f
+* The drawn ota carries its own extracted wiring. The nets that leave it
+* keep an estimate in the group of the block at their other end.
 
-* cmfb
+* cmfb: control and replica lines to the ota
+cw_cmfb_cmc    cmc    vss 3f
 cw_cmfb_cmbias cmbias vss 3f
 
-* mdac_array: switch gate lines across the array
+* bias: reference current to the ota
+cw_bias_ib     ib_ota vss 5f
+
+* mdac_array: summing nodes kept short, outputs run to the array and the
+* next stage, switch gate lines across the array
+cw_array_sump  sump    vss 5f
+cw_array_sumn  sumn    vss 5f
+cw_array_voutp voutp   vss 15f
+cw_array_voutn voutn   vss 15f
 cw_array_ph1   ph1_s   vss 20f
 cw_array_ph1b  ph1_s_b vss 20f
 cw_array_ph1e  ph1e    vss 10f

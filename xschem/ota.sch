@@ -421,7 +421,7 @@ C {lab_pin.sym} 1220 1370 0 0 {name=l295 lab=gpa}
 C {lab_pin.sym} 1220 1430 0 0 {name=l296 lab=vss}
 C {lab_pin.sym} 1180 1400 0 0 {name=l297 lab=bpad}
 C {lab_pin.sym} 1220 1400 0 0 {name=l298 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1400 0 0 {name=C3 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1400 0 0 {name=C3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1400 1370 0 0 {name=l299 lab=gpa}
 C {lab_pin.sym} 1400 1430 0 0 {name=l300 lab=vss}
 T {booster ugf about 180 MHz} 1340 1445 0 0 0.2 0.2 {}
@@ -472,7 +472,7 @@ C {lab_pin.sym} 1220 1570 0 0 {name=l333 lab=gpb}
 C {lab_pin.sym} 1220 1630 0 0 {name=l334 lab=vss}
 C {lab_pin.sym} 1180 1600 0 0 {name=l335 lab=bpbd}
 C {lab_pin.sym} 1220 1600 0 0 {name=l336 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C4 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C4 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1400 1570 0 0 {name=l337 lab=gpb}
 C {lab_pin.sym} 1400 1630 0 0 {name=l338 lab=vss}
 T {booster ugf about 180 MHz} 1340 1645 0 0 0.2 0.2 {}
