@@ -30,7 +30,7 @@ rinn vinn_s vinn 100
 
 .include stage_fixture.sp
 
-.tran 0.1n 650n
+.tran 0.1n 655n
 
 .include conversions.sp
 

@@ -2,27 +2,221 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had no part in it. The table lists each finding, its fix and the run that covers it, with the result of that run so far.
+1 Method
+========
 
-=========================================== ======== ============================================== ======================================================
-Failing case                                Severity Fix                                            Run and result
-=========================================== ======== ============================================== ======================================================
-R1 CMFB control node has no DC path         major    cmc tied through 1 Tohm to the converged       ota and noise benches print the output common mode,
-                                                     relation of the switched-capacitor CMFB        cmc and every cascode's Vds - Vdsat; tt and ss run,
-                                                                                                    ff voided by a booster range fault
-R2 CMFB starts unsettled                    major    rst_n resets C1 and C2; benches hold rst_n     stage bench prints the output common mode each
-                                                     low two periods and count from reset           conversion: 173 mV off at the first one at tt, listed
-R3 ladder current drops the DAC reference   major    ladder on its own pins vrefp_lad, vrefn_lad    stage bench prints the vrefp source current (0.3 uA
-                                                                                                    at tt); the code-step figure is not computed yet
-R4 model leaves out 0.08% of the budget     major    model takes gain, injection and reference      not run yet: the model is not built
-                                                     from block runs
-R5 comparator-to-DAC path misses window     major    ph1 falls at 22 ns, code register with a       logic transistor check at tt, ss and ff (lead 0.45 ns
-                                                     deadline, break-before-make decoder            or more, gap 3 ns); threshold-edge stage runs not built
-R6 phase margin worst at ff                 major    budget at ff and ss with res and cap low       ota bench at every corner: tt 83 deg, ss 84 deg, ff
-                                                                                                    voided; crossings not run yet
-R7 noise worst at ff with cap low           major    amplifier budget 110 uV at ff, cap low, 85 C   noise bench prints kT/C and the amplifier part: ff
-                                                                                                    151 and 299 uV, unmet
-CPU estimate 85 against 78 minutes          minor    bench table recounted                          not measured yet
-PMOS booster output range at ss, -10 C      minor    ota bench prints each booster output           tt and ss inside range; ff out of range, listed
-30-sample 3 sigma depends on the seed       minor    fixed seeds                                    signoff draws fixed seeds
-=========================================== ======== ============================================== ======================================================
+The plan was reviewed before design by readers who had no part in it and
+who got only the specification and the plan. Each later change of the
+architecture went through the same kind of review. Every finding below names
+its failing case, its severity, the fix and the run that covers it. Runs are
+named as ``signoff sim signoff/mdac.toml BENCH --corner C`` (shortened to
+BENCH at C) or as the whole ``signoff run`` of a configuration. Unless a
+line says otherwise, the amplifier in a stage, gain, threshold, ota or noise
+run is the extracted drawn core and every other block is schematic.
+
+2 Review of the plan
+====================
+
+The first review found seven major faults and three minor ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 30 37
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1 CMFB control node has no DC path, so .op, .ac and .noise find no
+       operating point
+     - major
+     - cmc held through 1 Tohm at the converged relation of the
+       switched-capacitor CMFB
+     - ota and noise benches print the output common mode and check every
+       cascode and booster output against fixed margins; DC state correct
+       at tt, ss and ff (output common mode within 0.7 mV)
+   * - R2 CMFB starts unsettled after reset
+     - major
+     - rst_n resets C1, C2, the control node and the outputs; vcmi from a
+       buffer that settles before the first counted conversion
+     - rows output_cm (stage) and output_cm_reset (gain, four conversions)
+       at 10 mV; see section 6 for the figures
+   * - R3 ladder current drops the DAC reference
+     - major
+     - ladder on its own pins vrefp_lad and vrefn_lad
+     - row code_step (stage): step of the residue error between code
+       regions after the gain term is fitted, at most 0.02% of span
+   * - R4 model leaves out 0.08% of the budget
+     - major
+     - model takes gain, injection and reference from block runs
+     - not run: the model is not built yet
+   * - R5 comparator-to-DAC path misses its window
+     - major
+     - ph1 falls at 22 ns, code register with a deadline, break-before-make
+       decoder
+     - phases bench rows ph1e_lead, phase_gap and phase_codes at tt, ss and
+       ff; threshold bench (inputs at each threshold plus 0, 0.1, 1, 10 and
+       30 mV, judged against the code that the DAC used) rows
+       threshold_edge_function and threshold_edge_residue at ss and ff
+   * - R6 phase margin is worst at ff and at passive crossings
+     - major
+     - margins budgeted at ff and at ss with res and cap low
+     - ota bench at tt, ss and ff; crossing runs in doc/crossings.rst
+   * - R7 noise is worst at ff with cap low
+     - major
+     - amplifier noise budgeted at ff, cap low, 85 C
+     - noise bench at 85 C at tt, ss and ff
+   * - CPU estimate 85 against 78 minutes
+     - minor
+     - bench table recounted
+     - the whole CI run is timed at the end of each landing
+   * - PMOS booster output range at ss, -10 C
+     - minor
+     - ota bench prints each booster output against its range
+     - every booster output inside its range with margin at tt, ss and ff
+   * - 30-sample 3 sigma depends on the seed
+     - minor
+     - fixed seeds
+     - signoff draws fixed seeds
+
+3 Second review
+===============
+
+The second review read the work that closes the corners, draws the
+amplifier and adds the model and logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 30 37
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - L1 amplifier noise allowance taken at tt
+     - major
+     - noise levers sized from ff with cap low
+     - noise bench at 85 C, every corner
+   * - L2 device probes void every run on the extracted amplifier
+     - major
+     - DC checks from labelled net voltages with fixed margins, gate
+       capacitance of the loop break a constant from the schematic run,
+       inner nets labelled in the drawn top cell
+     - ota and noise benches run on the extracted core at tt, ss and ff
+   * - L3 a bench that holds the undrawn bias cell fails the drawn
+       amplifier's row
+     - major
+     - signoff/ota.toml lists the ota alone and the ota bench includes the
+       bias netlist, which is netlisted as a subcircuit
+     - ``signoff run signoff/ota.toml``: SIGNOFF PASS
+   * - L4 booster-reference fault cannot fail the model's agreement
+     - major
+     - model prints its own residue error, held by a project row
+     - not run: the model is not built yet
+   * - L5 layout could fall between two pieces of work
+     - major
+     - the drawn core is finished before the model work
+     - the ota core is drawn, DRC and LVS clean, and every stage and
+       amplifier bench simulates its extraction
+   * - Wiring outside the drawn core
+     - minor
+     - stays estimated in the group of the block at its other end
+     - spice/mdac_stage.spice
+   * - New measurements need short tests
+     - minor
+     - known answer, both orders, garbled input
+     - tests/run_tests.tcl covers the code step and the DAC-code judge
+   * - Threshold-edge runs need the DAC's code
+     - minor
+     - residue judged against the code that the DAC used
+     - threshold bench with ``residue.tcl -judge dac``
+
+4 Review of the phase order and common-mode cases
+=================================================
+
+A third reading of the plan found four cases in the logic, the phase order
+and the common-mode loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 30 37
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - P1 the phase spacing of the routed logic is never checked
+     - major
+     - stage run on the routed netlist with its wire loads
+     - not built yet: the logic's flow is not built
+   * - P2 nothing makes the next stage sample before this stage's ph2
+       switches open
+     - major
+     - the next-stage copy uses bottom-plate sampling and is driven by a
+       second logic instance on swapped phases, this stage's ph2 falls
+       through two delay cells, and the residue is read from the charge
+       that the copy holds
+     - row next_lead (stage) of at least 0.3 ns at every corner
+   * - P3 common-mode stability is checked only with the heaviest load
+     - major
+     - a second loop run with the phase 1 switch states and load
+     - row cm1_phase_margin (ota) of at least 45 degrees at every corner
+   * - P4 the time when d1 and d0 are valid is not defined
+     - major
+     - valid interval and capture edge to be stated, register cleared after
+       it
+     - not built yet: belongs to the logic's own bench
+
+5 Review of the changed plan
+============================
+
+Adding load capacitance, a vcmi buffer and new switches changed the
+architecture, so the changed plan was reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 30 37
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - N1 1 to 1.5 pF of load cannot close noise at ff, cap low, and larger
+       Cs and Cf buy only 12 uV
+     - high
+     - two grounded MIM loads of about 2 pF inside the ota, Cs and Cf kept
+     - noise bench at 85 C, every corner
+   * - N2 a code-step row of 0.01% of span is below what finite gain and
+       capacitor mismatch allow
+     - high
+     - the gain term is fitted first and the row takes the reference
+       settling budget, 0.02% of span, on nominal runs
+     - row code_step (stage)
+   * - N3 the CMFB takes about 16 periods to converge from a 0.3 V error
+     - medium
+     - reset precharges C2 with the outputs at vcm and the control node at
+       cmbias; the vcmi buffer current is sized against its decoupling
+     - rows output_cm and output_cm_reset; planted fault fault_cmfb_reset
+   * - N4 a 3 ns slewing goal needs 600 to 770 uA of tail
+     - medium
+     - goal dropped, settling judged on transistors
+     - stage rows residue_error and function
+   * - N5 a flipped voltage follower for vcmi has about 12 degrees of margin
+       with MIM decoupling
+     - medium
+     - five-transistor NMOS-input buffer with the decoupling capacitor as
+       its dominant pole
+     - row vcmi_phase_margin (vcmi) of at least 45 degrees at every corner
+   * - N6 a load capacitor between the outputs is shorted in phase 1
+     - medium
+     - one grounded capacitor per output
+     - row cm1_phase_margin (ota)
+   * - N7 twenty separate threshold runs would not fit the CI time
+     - medium
+     - one run per corner that steps the input every conversion
+     - threshold bench, eleven conversions
+   * - N8 wider booster inputs add to the cascode-source capacitance and
+       can raise booster noise
+     - low
+     - booster noise lowered with current and long current sources
+     - noise bench; booster input pairs kept at W 8 um

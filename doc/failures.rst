@@ -54,3 +54,77 @@ Amplifier run voided by a print
    A last print named a figure while the booster AC plot was current, so the
    vector was missing and signoff voided the run. Each figure is now printed
    in the plot that made it.
+
+vcmi crept up for 250 ns after reset
+   The replica diode and its res_high_po resistor drove the 2 pF vcmi
+   capacitor directly, so vcmi was 0.79 V at the first counted conversion at
+   ss and the amplifier tail left saturation. vcmi now comes from a
+   five-transistor unity-gain buffer whose 1 pF decoupling capacitor is the
+   dominant pole. It has settled by 100 ns at every corner.
+
+PMOS halves on the top-plate phase
+   ph1e_b rises about 0.1 ns before ph1e falls, because one comes from an
+   inverter and the other from a buffer, so PMOS halves on the top-plate
+   switches opened first and kicked the bottom plates. The gain error was
+   +0.31% at tt. The top-plate and equalising switches are NMOS only.
+
+CMFB output reset too weak
+   With reset switches of 0.42 um the amplifier held the outputs at 0.776 V
+   during reset at ss, so C2 was charged wrong and the first conversion was
+   115 mV off. A transmission gate of 8 um and 16 um holds them at 0.895 V.
+
+Standard NMOS switches at 0.8 V and -10 C
+   The control-node reset and the C1 switches barely conducted at cmbias
+   (about 0.8 V) at ss, so C1 ended phase 1 about 10 mV short. Every CMFB
+   switch at that level is lvt.
+
+Next-stage copy sampled early
+   The copy's gates were driven by the bench's ph2, so they opened 0.33 ns
+   before this stage's ph2 switches. It held -409.3 mV while the outputs read
+   -400.2 mV at 48.8 ns. The copy now has its own logic on swapped phases,
+   and this stage's ph2 falls through two delay cells.
+
+One delay cell gave the lead in the wrong order
+   One clkdlybuf4s50 on the falling edge of ph2 gave a 0.44 ns lead at tt,
+   but this stage's ph2 then opened 0.1 ns before the copy's bottom plates,
+   while the outputs were free to move. A second delay cell fixed the order.
+
+Held voltage was not the held charge
+   Read after the copy's bottom plates let go, the voltage across its
+   capacitors carried part of the bottom-plate kick through the top node's
+   stray capacitance, and the PMOS halves of its top-plate switch opened
+   first. The gain read 0.6% high with the outputs exactly right. The copy's
+   top-plate switch is NMOS only, and the residue is read between the
+   opening of its top plates and the first move of its bottom-plate gates.
+
+Next-stage copy slow at ss
+   A 4 um NMOS top-plate switch in the copy settled with a time constant near
+   5 ns at ss, and its top plates were 4.6 mV apart at the end of phase 2.
+   The copy's switches were doubled.
+
+Input trunk beside an output trunk
+   In the first drawn core the inp and outp trunks ran side by side over the
+   whole height, with 1.8 fF between them. That capacitance is positive
+   feedback and raised the interstage gain by 0.7% at tt. The output trunks
+   now run in the outermost columns, and the coupling is 0.01 fF.
+
+Booster loop at 44 degrees on the extracted core
+   Wiring capacitance at the PMOS boosters' internal nodes took their margin
+   from 60 to 44 degrees at ff. Their compensation capacitors grew from 8 um
+   to 10 um, which gives 51 degrees at ff.
+
+Drawn core saved under a path
+   ``save build/layout/ota`` named the cell after the whole path, so the GDS
+   had no cell ota. The script writes the GDS first and saves from inside the
+   build folder.
+
+Missing via cut
+   A via box rounded edge by edge came out 0.255 um tall and Magic drew no
+   cut, which left R2 open in LVS. Via centres are now snapped before the
+   half sizes are added.
+
+Stray cell read back
+   A debug save left an ota.mag in the project root, and ``load ota`` read it
+   back, so every device was placed twice (about 14,000 DRC errors). The
+   script now creates the cell by name before loading and saves only under
+   build/layout.

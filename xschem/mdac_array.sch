@@ -36,28 +36,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=CFP model=cap_mim_m3_1 W=11 L=
 C {lab_pin.sym} 260 -30 0 0 {name=l3 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 260 30 0 0 {name=l4 sig_type=std_logic lab=bf_p}
 T {Cf 0.25 pF, matched to Cs} 240 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=MNSP L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=MNSP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l5 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 500 0 0 1 {name=l6 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 540 30 0 0 {name=l7 sig_type=std_logic lab=bs_p}
 C {lab_pin.sym} 540 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {sampling, 100 ohm source plus about 200 ohm} 500 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MPSP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MPSP L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l9 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 760 0 0 1 {name=l10 sig_type=std_logic lab=ph1_b}
 C {lab_pin.sym} 800 -30 0 0 {name=l11 sig_type=std_logic lab=bs_p}
 C {lab_pin.sym} 800 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MNFP L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MNFP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l13 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 1020 0 0 1 {name=l14 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 1060 30 0 0 {name=l15 sig_type=std_logic lab=bf_p}
 C {lab_pin.sym} 1060 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPFP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPFP L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 0 {name=l17 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 1280 0 0 1 {name=l18 sig_type=std_logic lab=ph1_b}
 C {lab_pin.sym} 1320 -30 0 0 {name=l19 sig_type=std_logic lab=bf_p}
 C {lab_pin.sym} 1320 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 0 0 0 {name=MTP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 0 0 0 {name=MTP L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l21 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 1540 0 0 1 {name=l22 sig_type=std_logic lab=ph1e}
 C {lab_pin.sym} 1580 30 0 0 {name=l23 sig_type=std_logic lab=vcmi}
@@ -113,28 +113,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=CFN model=cap_mim_m3_1 W=11 
 C {lab_pin.sym} 260 370 0 0 {name=l59 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 260 430 0 0 {name=l60 sig_type=std_logic lab=bf_n}
 T {Cf 0.25 pF, matched to Cs} 240 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 400 0 0 {name=MNSN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 400 0 0 {name=MNSN L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l61 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 500 400 0 1 {name=l62 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 540 430 0 0 {name=l63 sig_type=std_logic lab=bs_n}
 C {lab_pin.sym} 540 400 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {sampling, 100 ohm source plus about 200 ohm} 500 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=MPSN L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=MPSN L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 430 0 0 {name=l65 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 760 400 0 1 {name=l66 sig_type=std_logic lab=ph1_b}
 C {lab_pin.sym} 800 370 0 0 {name=l67 sig_type=std_logic lab=bs_n}
 C {lab_pin.sym} 800 400 0 0 {name=l68 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 400 0 0 {name=MNFN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 400 0 0 {name=MNFN L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 0 {name=l69 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 1020 400 0 1 {name=l70 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 1060 430 0 0 {name=l71 sig_type=std_logic lab=bf_n}
 C {lab_pin.sym} 1060 400 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MPFN L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MPFN L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 430 0 0 {name=l73 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 1280 400 0 1 {name=l74 sig_type=std_logic lab=ph1_b}
 C {lab_pin.sym} 1320 370 0 0 {name=l75 sig_type=std_logic lab=bf_n}
 C {lab_pin.sym} 1320 400 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 400 0 0 {name=MTN L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 400 0 0 {name=MTN L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 370 0 0 {name=l77 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1540 400 0 1 {name=l78 sig_type=std_logic lab=ph1e}
 C {lab_pin.sym} 1580 430 0 0 {name=l79 sig_type=std_logic lab=vcmi}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 280 830 0 0 {name=l117 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 240 800 0 1 {name=l118 sig_type=std_logic lab=ph1_b}
 C {lab_pin.sym} 280 770 0 0 {name=l119 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 280 800 0 0 {name=l120 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 800 0 0 {name=MNEQ L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 800 0 0 {name=MNEQ L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 770 0 0 {name=l500 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 500 800 0 1 {name=l501 sig_type=std_logic lab=ph1e}
 C {lab_pin.sym} 540 830 0 0 {name=l502 sig_type=std_logic lab=sumn}
