@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout stage test crossings clean
+.PHONY: all netlists logic layout picture stage test crossings clean
 
 all: netlists logic layout stage
 
@@ -60,6 +60,10 @@ stage: netlists logic
 test: netlists logic layout
 	tclsh tests/run_tests.tcl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# The committed picture doc/ota_layout.png is made by this target
+picture: layout
+	$(PYTHON_EXE) scripts/render_layout.py build/layout/ota.gds doc/ota_layout.png
 
 # Outside CI: the shortest bench of each block at the crossing corners.
 # The verdict is recorded, failures too, so the exit status is kept apart.

@@ -40,12 +40,15 @@ The first review found seven major faults and three minor ones.
      - rst_n resets C1, C2, the control node and the outputs; vcmi from a
        buffer that settles before the first counted conversion
      - rows output_cm (stage) and output_cm_reset (gain, four conversions)
-       at 10 mV; see section 6 for the figures
+       at 10 mV: 5.8, 7.9 and 7.6 mV (stage) and 3.9, 7.5 and 3.9 mV (gain)
+       at tt, ss and ff
    * - R3 ladder current drops the DAC reference
      - major
      - ladder on its own pins vrefp_lad and vrefn_lad
      - row code_step (stage): step of the residue error between code
-       regions after the gain term is fitted, at most 0.02% of span
+       regions after the gain term is fitted, at most 0.02% of span. It is
+       0.0131, 0.0181 and 0.0216% at tt, ss and ff, so it is unmet at ff
+       and listed
    * - R4 model leaves out 0.08% of the budget
      - major
      - model takes gain, injection and reference from block runs
@@ -57,19 +60,24 @@ The first review found seven major faults and three minor ones.
      - phases bench rows ph1e_lead, phase_gap and phase_codes at tt, ss and
        ff; threshold bench (inputs at each threshold plus 0, 0.1, 1, 10 and
        30 mV, judged against the code that the DAC used) rows
-       threshold_edge_function and threshold_edge_residue at ss and ff
+       threshold_edge_function and threshold_edge_residue at ss and ff.
+       Lead 0.54, 0.73 and 0.45 ns and gap 0.86, 1.24 and 0.66 ns at tt,
+       ss and ff, no code error; no threshold-edge error, residue 0.098 and
+       0.021% of span at ss and ff
    * - R6 phase margin is worst at ff and at passive crossings
      - major
      - margins budgeted at ff and at ss with res and cap low
-     - ota bench at tt, ss and ff; crossing runs in doc/crossings.rst
+     - ota bench: 84.9, 85.3 and 84.1 degrees at tt, ss and ff; 83.7 to
+       85.5 degrees at the crossings in doc/crossings.rst
    * - R7 noise is worst at ff with cap low
      - major
      - amplifier noise budgeted at ff, cap low, 85 C
-     - noise bench at 85 C at tt, ss and ff
+     - noise bench at 85 C: 169, 160 and 181 uV rms at tt, ss and ff
    * - CPU estimate 85 against 78 minutes
      - minor
      - bench table recounted
-     - the whole CI run is timed at the end of each landing
+     - the whole mdac run took about 33 minutes on 8 cores, above the
+       estimate, mainly for the 30 gain samples and the three stage runs
    * - PMOS booster output range at ss, -10 C
      - minor
      - ota bench prints each booster output against its range
@@ -156,11 +164,13 @@ and the common-mode loop.
        second logic instance on swapped phases, this stage's ph2 falls
        through two delay cells, and the residue is read from the charge
        that the copy holds
-     - row next_lead (stage) of at least 0.3 ns at every corner
+     - row next_lead (stage) of at least 0.3 ns: 0.77, 1.05 and 0.64 ns at
+       tt, ss and ff
    * - P3 common-mode stability is checked only with the heaviest load
      - major
      - a second loop run with the phase 1 switch states and load
-     - row cm1_phase_margin (ota) of at least 45 degrees at every corner
+     - row cm1_phase_margin (ota) of at least 45 degrees: 88.6, 88.4 and
+       88.7 degrees at tt, ss and ff
    * - P4 the time when d1 and d0 are valid is not defined
      - major
      - valid interval and capture edge to be stated, register cleared after
@@ -196,7 +206,8 @@ architecture, so the changed plan was reviewed again.
      - medium
      - reset precharges C2 with the outputs at vcm and the control node at
        cmbias; the vcmi buffer current is sized against its decoupling
-     - rows output_cm and output_cm_reset; planted fault fault_cmfb_reset
+     - rows output_cm and output_cm_reset; the planted fault
+       fault_cmfb_reset is caught by output_cm_reset (524 mV at tt)
    * - N4 a 3 ns slewing goal needs 600 to 770 uA of tail
      - medium
      - goal dropped, settling judged on transistors
@@ -206,7 +217,8 @@ architecture, so the changed plan was reviewed again.
      - medium
      - five-transistor NMOS-input buffer with the decoupling capacitor as
        its dominant pole
-     - row vcmi_phase_margin (vcmi) of at least 45 degrees at every corner
+     - row vcmi_phase_margin (vcmi) of at least 45 degrees: 91.1, 94.6 and
+       90.9 degrees at tt, ss and ff
    * - N6 a load capacitor between the outputs is shorted in phase 1
      - medium
      - one grounded capacitor per output
