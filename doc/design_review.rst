@@ -61,7 +61,7 @@ The first review found seven major faults and three minor ones.
        ff; threshold bench (inputs at each threshold plus 0, 0.1, 1, 10 and
        30 mV, judged against the code that the DAC used) rows
        threshold_edge_function and threshold_edge_residue at ss and ff.
-       Lead 0.54, 0.73 and 0.45 ns and gap 0.86, 1.24 and 0.66 ns at tt,
+       ph1e ahead of ph1 by 0.54, 0.73 and 0.45 ns and gap 0.86, 1.24 and 0.66 ns at tt,
        ss and ff, no code error; no threshold-edge error, residue 0.098 and
        0.021% of span at ss and ff
    * - R6 phase margin is worst at ff and at passive crossings

@@ -84,7 +84,7 @@ Next-stage copy sampled early
    -400.2 mV at 48.8 ns. The copy now has its own logic on swapped phases,
    and this stage's ph2 falls through two delay cells.
 
-One delay cell gave the lead in the wrong order
+One delay cell opened the switches in the wrong order
    One clkdlybuf4s50 on the falling edge of ph2 gave a 0.44 ns lead at tt,
    but this stage's ph2 then opened 0.1 ns before the copy's bottom plates,
    while the outputs were free to move. A second delay cell fixed the order.
