@@ -10,9 +10,10 @@ specification's ranges allow, outside CI, by ``make crossings``. Its
 configuration is crossings/mdac.toml, which holds the five corners below and
 the limits of signoff/mdac.limits.toml for the rows that those benches give.
 The amplifier is the extracted drawn core and every other block is
-schematic. The figures below come from one run of ``make crossings`` on the
-landed design (the stronger sampling switches and the drawn core with its
-output trunks clear of the inputs).
+schematic. The figures below come from one run of ``make crossings`` on
+this landing (top-plate switches of 16 um and no equalising switch; the
+drawn core with its output trunks clear of the inputs). Only the gain
+bench's figures moved from the run before, which had the equalising switch.
 
 .. list-table::
    :header-rows: 1
@@ -129,18 +130,18 @@ marked unmet.
      - 0
    * - nominal gain error (gain), %
      - within 0.1
-     - -0.162 (unmet)
-     - -0.084
-     - -0.284 (unmet)
-     - 0.152 (unmet)
-     - -0.195 (unmet)
+     - -0.155 (unmet)
+     - -0.065
+     - -0.218 (unmet)
+     - 0.074
+     - -0.150 (unmet)
    * - output common mode (gain), mV
      - 10 or less
-     - 17.6 (unmet)
-     - 2.8
-     - 4.5
-     - 2.6
-     - 10.4 (unmet)
+     - 15.9 (unmet)
+     - 3.0
+     - 4.0
+     - 0.6
+     - 9.8
 
 3 Open cases
 ============
@@ -150,12 +151,13 @@ Three cases miss a row at a crossing and are listed in signoff/pending.
 - At fast_hot_low the DC gain falls to 75.3 dB. vcmi follows the faster
   devices up while the supply is low, so the NMOS cascodes lose headroom at
   the lowest output, as at ff before the cascodes were widened.
-- At slow_hot and fast_passives_high the output common mode ends 17.6 and
-  10.4 mV from vcm. Both corners are hot with resistors and capacitors high,
-  where the replica that sets cmbias departs most from the converged control
-  voltage.
-- The nominal gain error of the four-conversion bench exceeds 0.1% at four
-  crossings. The limit of 0.1% belongs to the mismatch row at 3 sigma, and
+- At slow_hot the output common mode ends 15.9 mV from vcm (9.8 mV at
+  fast_passives_high). Both corners are hot with resistors and capacitors
+  high, where the replica that sets cmbias departs most from the converged
+  control voltage.
+- The nominal gain error of the four-conversion bench exceeds 0.1% at three
+  crossings, worst -0.218% at fast_cold. Most of it is the next stage's
+  top-plate kick on the outputs (doc/open_rows.rst). The limit of 0.1% belongs to the mismatch row at 3 sigma, and
   this bench fits the gain from three small inputs, so the row is a design
   check of this file rather than a limit of the specification. The stage
   bench's residue error at those corners has not been run.

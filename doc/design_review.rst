@@ -40,15 +40,16 @@ The first review found seven major faults and three minor ones.
      - rst_n resets C1, C2, the control node and the outputs; vcmi from a
        buffer that settles before the first counted conversion
      - rows output_cm (stage) and output_cm_reset (gain, four conversions)
-       at 10 mV: 5.8, 7.9 and 7.6 mV (stage) and 3.9, 7.5 and 3.9 mV (gain)
+       at 10 mV: 4.9, 8.1 and 6.6 mV (stage) and 3.7, 7.7 and 3.9 mV (gain)
        at tt, ss and ff
    * - R3 ladder current drops the DAC reference
      - major
      - ladder on its own pins vrefp_lad and vrefn_lad
      - row code_step (stage): step of the residue error between code
        regions after the gain term is fitted, at most 0.02% of span. It is
-       0.0131, 0.0181 and 0.0216% at tt, ss and ff, so it is unmet at ff
-       and listed
+       0.0044, 0.0155 and 0.0030% at tt, ss and ff (whole mdac run). The
+       earlier 0.0216% at ff came from a 16 um equalising switch, now
+       removed
    * - R4 model leaves out 0.08% of the budget
      - major
      - model takes gain, injection and reference from block runs
@@ -62,8 +63,8 @@ The first review found seven major faults and three minor ones.
        30 mV, judged against the code that the DAC used) rows
        threshold_edge_function and threshold_edge_residue at ss and ff.
        ph1e ahead of ph1 by 0.54, 0.73 and 0.45 ns and gap 0.86, 1.24 and 0.66 ns at tt,
-       ss and ff, no code error; no threshold-edge error, residue 0.098 and
-       0.021% of span at ss and ff
+       ss and ff, no code error; no threshold-edge error, residue 0.115 and
+       0.029% of span at ss and ff
    * - R6 phase margin is worst at ff and at passive crossings
      - major
      - margins budgeted at ff and at ss with res and cap low
@@ -76,8 +77,9 @@ The first review found seven major faults and three minor ones.
    * - CPU estimate 85 against 78 minutes
      - minor
      - bench table recounted
-     - the whole mdac run took about 33 minutes on 8 cores, above the
-       estimate, mainly for the 30 gain samples and the three stage runs
+     - the whole mdac run of this landing took 16 min 50 s on 8 cores (the
+       ota run 2 min 17 s); the three stage runs and the 30 gain samples
+       take most of it
    * - PMOS booster output range at ss, -10 C
      - minor
      - ota bench prints each booster output against its range

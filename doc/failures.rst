@@ -128,3 +128,15 @@ Stray cell read back
    back, so every device was placed twice (about 14,000 DRC errors). The
    script now creates the cell by name before loading and saves only under
    build/layout.
+
+Equalising switch cost gain accuracy
+   A 16 um switch between the summing nodes, opened with the top-plate
+   switches, gave a mean gain error of -0.127% at tt and a spread of 0.023%
+   (one sigma, device mismatch alone, 8 seeds), because its channel charge
+   splits between the two summing nodes by the impedance behind each bottom
+   plate, which the signal sets. Without it the mean is -0.087% and the
+   device spread 0.010% (5 seeds). Top-plate switches of 8 um in its place
+   settled too slowly at ss (overdrive about 0.15 V at vcmi with body
+   effect): code_step rose to 0.037% of span and residue_error to 0.153%.
+   The equaliser is gone and the top-plate switches stay at 16 um. Hand runs
+   of the gain and stage decks at tt, ss and ff.

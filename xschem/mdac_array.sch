@@ -62,7 +62,7 @@ C {lab_pin.sym} 1580 -30 0 0 {name=l21 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 1540 0 0 1 {name=l22 sig_type=std_logic lab=ph1e}
 C {lab_pin.sym} 1580 30 0 0 {name=l23 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1580 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {top plate, opens first, nmos only; W 8 settles to 0.1 mV at ss} 1540 45 0 0 0.15 0.15 {}
+T {top plate, opens first, nmos only; W 16 settles to 0.1 mV at ss. No equaliser: its channel charge cost 0.04% of gain} 1540 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNOP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=bf_p}
 C {lab_pin.sym} -20 200 0 1 {name=l26 sig_type=std_logic lab=ph2}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 1580 370 0 0 {name=l77 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1540 400 0 1 {name=l78 sig_type=std_logic lab=ph1e}
 C {lab_pin.sym} 1580 430 0 0 {name=l79 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1580 400 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {top plate, opens first, nmos only; W 8 settles to 0.1 mV at ss} 1540 445 0 0 0.15 0.15 {}
+T {top plate, opens first, nmos only; W 16 settles to 0.1 mV at ss. No equaliser: its channel charge cost 0.04% of gain} 1540 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNON L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l81 sig_type=std_logic lab=bf_n}
 C {lab_pin.sym} -20 600 0 1 {name=l82 sig_type=std_logic lab=ph2}
@@ -193,12 +193,6 @@ C {lab_pin.sym} 280 830 0 0 {name=l117 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 240 800 0 1 {name=l118 sig_type=std_logic lab=ph1_b}
 C {lab_pin.sym} 280 770 0 0 {name=l119 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 280 800 0 0 {name=l120 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 800 0 0 {name=MNEQ L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 770 0 0 {name=l500 sig_type=std_logic lab=sump}
-C {lab_pin.sym} 500 800 0 1 {name=l501 sig_type=std_logic lab=ph1e}
-C {lab_pin.sym} 540 830 0 0 {name=l502 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} 540 800 0 0 {name=l503 sig_type=std_logic lab=vss}
-T {equalizer, summing nodes equal at the sample} 500 845 0 0 0.15 0.15 {}
 T {The ph1e switches have no pmos halves. ph1e_b rises before ph1e falls, so a pmos half opens first} -400 -140 0 0 0.15 0.15 {}
 T {and its kick reaches the bottom plates before ph1 opens, a 0.3% gain error at tt.} -400 -120 0 0 0.15 0.15 {}
 T {capacitor array with bottom-plate sampling and DAC switches} -400 -80 0 0 0.25 0.25 {}

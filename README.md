@@ -14,14 +14,14 @@ vinp,vinn --+--> mdac_array (Cs, Cf, switches) --> ota (gain-boosted) --+--> vou
 
 ## Results
 
-The table gives every row at tt, ss and ff from one whole `signoff run signoff/mdac.toml` (CI's run of this landing). In the stage, gain, threshold, ota and noise benches the amplifier is the extracted drawn core (C-only extraction) and every other block is schematic; the comparator, phases, bias and vcmi benches are schematic alone. The 30-sample rows run at tt only. Rows marked (project) are the project's own, beside the specification's.
+The table gives every row at tt, ss and ff from one whole `signoff run signoff/mdac.toml` on this landing, which CI repeats. In the stage, gain, threshold, ota and noise benches the amplifier is the extracted drawn core (C-only extraction) and every other block is schematic; the comparator, phases, bias and vcmi benches are schematic alone. The 30-sample rows run at tt only. Rows marked (project) are the project's own, beside the specification's.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | function_tt, function | 0 errors in 24 conversions | 0 | 0 | 0 | stage |
-| residue_error | 0.2% of span | 0.058 | 0.121 | 0.103 | stage |
+| residue_error | 0.2% of span | 0.032 | 0.132 | 0.065 | stage |
 | power | 4 mW | 1.64 | | | stage |
-| gain_mismatch (unmet) | -0.1 to 0.1%, 3 sigma band | -0.242 to -0.033 | | | gain, 30 samples |
+| gain_mismatch (unmet, out of reach: doc/open_rows.rst) | -0.1 to 0.1%, 3 sigma band | -0.162 to -0.025 | | | gain, 30 samples |
 | threshold_high | -40 to 40 mV, 3 sigma band | -23.6 to 16.6 | | | comparator, 30 samples |
 | threshold_low | -40 to 40 mV, 3 sigma band | -18.0 to 29.1 | | | comparator, 30 samples |
 | dc_gain | 80 dB or more | 91.2 | 91.6 | 82.2 | ota |
@@ -33,12 +33,12 @@ The table gives every row at tt, ss and ff from one whole `signoff run signoff/m
 | area (reported only) | | 37193 um2 | | | drawn core |
 | cm1_phase_margin (project) | 45 deg or more | 88.6 | 88.4 | 88.7 | ota |
 | vcmi_phase_margin (project) | 45 deg or more | 91.1 | 94.6 | 90.9 | vcmi |
-| output_cm (project) | 10 mV or less | 5.8 | 7.9 | 7.6 | stage |
-| output_cm_reset (project) | 10 mV or less | 3.9 | 7.5 | 3.9 | gain |
-| code_step (project, unmet at ff) | 0.02% of span or less | 0.0131 | 0.0181 | 0.0216 | stage |
+| output_cm (project) | 10 mV or less | 4.9 | 8.1 | 6.6 | stage |
+| output_cm_reset (project) | 10 mV or less | 3.7 | 7.7 | 3.9 | gain |
+| code_step (project) | 0.02% of span or less | 0.0044 | 0.0155 | 0.0030 | stage |
 | next_lead (project) | 0.3 ns or more | 0.77 | 1.05 | 0.64 | stage |
 | threshold_edge_function (project) | 0 | | 0 | 0 | threshold |
-| threshold_edge_residue (project) | 0.2% of span | | 0.098 | 0.021 | threshold |
+| threshold_edge_residue (project) | 0.2% of span | | 0.115 | 0.029 | threshold |
 | ph1e_lead (project) | 0.3 ns or more | 0.54 | 0.73 | 0.45 | phases |
 | phase_gap (project) | 0.5 ns or more | 0.86 | 1.24 | 0.66 | phases |
 | phase_codes (project) | 0 | 0 | 0 | 0 | phases |
