@@ -140,3 +140,14 @@ Equalising switch cost gain accuracy
    effect): code_step rose to 0.037% of span and residue_error to 0.153%.
    The equaliser is gone and the top-plate switches stay at 16 um. Hand runs
    of the gain and stage decks at tt, ss and ff.
+
+Replica trim that moved the amplifier's own operating point
+   To centre the output common mode over the crossings, the replica unit on
+   ibias that sets cmbias (MB16B, 0.9 of a tail unit) was raised to 0.935.
+   The stage's gain runs then gave -9.7 to +9.2 mV over the five crossings,
+   but the ota and noise benches, which hold the control node at cmbias with
+   no switched capacitors, put the outputs 5.5 mV (ff, 1.71 V, 85 C) and
+   8.1 mV (ss, 1.71 V, -10 C, passives low) above vcm, past their 5 mV check,
+   and those runs were void. The trim only traded the switched-capacitor
+   offset against a replica error, so it was not kept. See
+   doc/open_rows.rst, section 4.

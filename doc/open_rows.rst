@@ -65,3 +65,93 @@ Attempts
    -0.072%, because the next stage's kick is unchanged. Not kept: the
    gain stays out of the band, and the larger current takes headroom from
    the input pair, which has 32 mV at tt.
+
+2 dc_gain at the fast_hot_low crossing
+======================================
+
+Limit: open-loop DC gain of at least 80 dB over outputs of -0.25 to +0.25 V
+a side. The crossing is ff devices, 1.71 V, 85 C, resistors and capacitors
+low; it is run by ``make crossings``, outside CI. Best figure: 75.3 dB. At
+tt, ss and ff the row is met (91.2, 91.6 and 82.2 dB).
+
+Analysis
+--------
+
+A hand run of the crossing's ota deck that prints the gain at each point of
+the sweep gives 84.6 dB with the outputs balanced, 81.5 dB at 0.15 V a side,
+78.5 dB at 0.20 V and 75.3 dB at 0.24 V. The fall is the same at both ends
+of the swing, so the NMOS cascodes at the low output and the PMOS cascodes
+at the high output both run out of headroom together; at 85 C and 1.71 V
+the booster loops (37 dB at tt) cannot make up for it. Moving either
+reference helps one end and takes from the other or from the input pair.
+
+Attempts
+--------
+
+Each is a hand run of the crossing's ota deck with the extracted core and
+one change to its reference resistors.
+
+1. refn 30 mV lower (R2 from 25 um to 21 um): 76.2 dB at 0.23 V a side;
+   the input pair's margin falls from 66 to 39 mV here, and it has only
+   32 mV at tt. Not kept.
+2. refp 53 mV higher (R1 from 28.5 um to 24 um): 76.5 dB at 0.23 V a side;
+   the PMOS loads' margin falls from 155 to 103 mV here, and at tt it has
+   only 89 mV to give. Not kept.
+3. Both together: 82.4 dB balanced and 74.8 dB at 0.25 V a side, no better
+   at the ends. Not kept.
+
+The row needs more loop gain at the ends of the swing: boosters with
+cascoded loads, or longer cascodes, which is a redraw of the amplifier.
+
+3 Nominal gain error at the crossings
+=====================================
+
+The crossing configuration also checks the four-conversion gain bench's
+nominal gain error against 0.1%. It exceeds that at three crossings, worst
+-0.218% at fast_cold. The parts and attempts are those of section 1: most of
+it is the next stage's top-plate kick on the outputs.
+
+4 Output common mode at the slow_hot crossing
+=============================================
+
+Limit: the project's 10 mV for the output common mode in the four
+conversions after reset, applied at the crossings by ``make crossings``.
+Best figure: 15.9 mV at slow_hot (ss, 1.71 V, 85 C, resistors and
+capacitors high). At tt, ss and ff the row is met (3.7, 7.7 and 3.9 mV).
+
+Analysis
+--------
+
+The switched-capacitor CMFB converges to cmc - cmbias = vout_cm - vcm, so
+the error is how far the replica's cmbias is from the control voltage that
+the amplifier needs, plus the charge that the CMFB switches leave on the
+control node. Over the crossings the error runs from -15.9 mV (slow_hot) to
++0.6 mV (slow_passives_low), a spread of 16.5 mV. The two ends differ in
+temperature and in the resistors and capacitors; the replica copies the
+tail and the input pair but not the reference resistors that set refn and
+refp, and the runs here did not separate the two causes. The ota bench, which holds the
+control node at cmbias with no switches, shows the replica's own error:
+-0.8 mV at tt. The stage shows -3.7 mV at tt, so the switches add about
+-3 mV.
+
+Attempts
+--------
+
+Each changes the replica unit on ibias (MB16B, two fingers) in the
+extracted netlist; hand runs of the gain deck at the crossings and at tt,
+ss and ff.
+
+1. 0.95 and 0.98 of a unit (fingers of 2.78 and 2.87 um): slow_hot -6.9
+   and -1.3 mV, but slow_passives_low 13.2 and 21.3 mV. Not kept.
+2. 0.93 of a unit (2.72 um): slow_hot -10.7 mV, slow_passives_low 7.9 mV.
+   Not kept.
+3. 0.935 of a unit (2.735 um), drawn and checked (DRC and LVS clean): the
+   gain runs gave -9.7 to +9.2 mV over the crossings and -1.9 to 6.0 mV at
+   tt, ss and ff, but the ota and noise benches then put the outputs 5.5
+   and 8.1 mV above vcm at two crossings, past their 5 mV check, and those
+   runs were void. Not kept: it trades the switch offset against a replica
+   error.
+
+A replica that also copies the reference resistors, or switches of the
+CMFB with less charge on the control node, would narrow the spread; both
+change the drawn core and were not tried here.
