@@ -138,8 +138,9 @@ Equalising switch cost gain accuracy
    device spread 0.010% (5 seeds). Top-plate switches of 8 um in its place
    settled too slowly at ss (overdrive about 0.15 V at vcmi with body
    effect): code_step rose to 0.037% of span and residue_error to 0.153%.
-   The equaliser is gone and the top-plate switches stay at 16 um. Hand runs
-   of the gain and stage decks at tt, ss and ff.
+   The equaliser is gone and the top-plate switches stay at 16 um: at ss the
+   summing nodes are within 6 uV of each other 2 ns before the top-plate
+   edge. Hand runs of the gain and stage decks at tt, ss and ff.
 
 Replica trim that moved the amplifier's own operating point
    To centre the output common mode over the crossings, the replica unit on

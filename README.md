@@ -45,7 +45,7 @@ The table gives every row at tt, ss and ff from one whole `signoff run signoff/m
 
 The drawn amplifier alone is signed off by `signoff run signoff/ota.toml`: DRC and LVS clean, and the phase margin of its extraction is 84.9, 85.3 and 84.1 degrees at tt, ss and ff. Its picture is doc/ota_layout.png, made by `make picture` (scripts/render_layout.py). The crossing runs are in doc/crossings.rst, the design review in doc/design_review.rst and the design failures in doc/failures.rst.
 
-Every row not yet met, and every part not yet built, is listed in signoff/pending.
+Every row not yet met, and every part not yet built, is listed in signoff/pending. For the rows that are out of reach in this architecture (gain_mismatch, and dc_gain and the output common mode at two crossings), doc/open_rows.rst gives the analysis and the three attempts made on each.
 
 ## Use
 
