@@ -4,144 +4,219 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
-C {ipin.sym} -600 -320 0 0 {name=p3 lab=clk}
-C {ipin.sym} -600 -280 0 0 {name=p4 lab=inp}
-C {ipin.sym} -600 -240 0 0 {name=p5 lab=inn}
-C {ipin.sym} -600 -200 0 0 {name=p6 lab=refp}
-C {ipin.sym} -600 -160 0 0 {name=p7 lab=refn}
-C {opin.sym} -600 -120 0 0 {name=p8 lab=q}
-C {opin.sym} -600 -80 0 0 {name=p9 lab=q_b}
-C {opin.sym} -600 -40 0 0 {name=p10 lab=done}
-T {StrongARM core} 0 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MT L=0.15 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 770 0 0 {name=l1 lab=tail}
-C {lab_pin.sym} 520 830 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} 480 800 0 0 {name=l3 lab=clk}
-C {lab_pin.sym} 520 800 0 0 {name=l4 lab=vss}
-T {tail, wide for a fast start} 540 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MS1 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 570 0 0 {name=l5 lab=xa}
-C {lab_pin.sym} 220 630 0 0 {name=l6 lab=tail}
-C {lab_pin.sym} 180 600 0 0 {name=l7 lab=inp}
-C {lab_pin.sym} 220 600 0 0 {name=l8 lab=vss}
-T {pairs sized for offset} 240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MR1 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l9 lab=xa}
-C {lab_pin.sym} 420 630 0 0 {name=l10 lab=tail}
-C {lab_pin.sym} 380 600 0 0 {name=l11 lab=refn}
-C {lab_pin.sym} 420 600 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=MR2 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l13 lab=xb}
-C {lab_pin.sym} 620 630 0 0 {name=l14 lab=tail}
-C {lab_pin.sym} 580 600 0 0 {name=l15 lab=refp}
-C {lab_pin.sym} 620 600 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MS2 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 570 0 0 {name=l17 lab=xb}
-C {lab_pin.sym} 820 630 0 0 {name=l18 lab=tail}
-C {lab_pin.sym} 780 600 0 0 {name=l19 lab=inn}
-C {lab_pin.sym} 820 600 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNA L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 370 0 0 {name=l21 lab=outa}
-C {lab_pin.sym} 220 430 0 0 {name=l22 lab=xa}
-C {lab_pin.sym} 180 400 0 0 {name=l23 lab=outb}
-C {lab_pin.sym} 220 400 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MNB L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 370 0 0 {name=l25 lab=outb}
-C {lab_pin.sym} 820 430 0 0 {name=l26 lab=xb}
-C {lab_pin.sym} 780 400 0 0 {name=l27 lab=outa}
-C {lab_pin.sym} 820 400 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MPA L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 230 0 0 {name=l29 lab=outa}
-C {lab_pin.sym} 220 170 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} 180 200 0 0 {name=l31 lab=outb}
-C {lab_pin.sym} 220 200 0 0 {name=l32 lab=vdd}
-T {lvt, so the winning side recovers early and stays high} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MPB L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 230 0 0 {name=l33 lab=outb}
-C {lab_pin.sym} 820 170 0 0 {name=l34 lab=vdd}
-C {lab_pin.sym} 780 200 0 0 {name=l35 lab=outa}
-C {lab_pin.sym} 820 200 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCA L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l37 lab=outa}
-C {lab_pin.sym} 20 -30 0 0 {name=l38 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l39 lab=clk}
-C {lab_pin.sym} 20 0 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MCB L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 30 0 0 {name=l41 lab=outb}
-C {lab_pin.sym} 1020 -30 0 0 {name=l42 lab=vdd}
-C {lab_pin.sym} 980 0 0 0 {name=l43 lab=clk}
-C {lab_pin.sym} 1020 0 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MCXA L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 430 0 0 {name=l45 lab=xa}
-C {lab_pin.sym} 20 370 0 0 {name=l46 lab=vdd}
-C {lab_pin.sym} -20 400 0 0 {name=l47 lab=clk}
-C {lab_pin.sym} 20 400 0 0 {name=l48 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MCXB L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 430 0 0 {name=l49 lab=xb}
-C {lab_pin.sym} 1020 370 0 0 {name=l50 lab=vdd}
-C {lab_pin.sym} 980 400 0 0 {name=l51 lab=clk}
-C {lab_pin.sym} 1020 400 0 0 {name=l52 lab=vdd}
-T {SR latch and done} 1400 -560 0 0 0.2 0.2 {}
-T {Weak pull-ups keep the NAND threshold low, so the common-mode dip of outa and outb never trips it.} 1400 -520 0 0 0.2 0.2 {}
+N 260 -30 260 -80 {lab=vdd}
+N 420 -30 420 -80 {lab=vdd}
+N 80 220 80 -80 {lab=vdd}
+N 80 -80 260 -80 {lab=vdd}
+N 260 -80 420 -80 {lab=vdd}
+N 420 -80 600 -80 {lab=vdd}
+N 220 0 200 0 {lab=clk}
+N 420 30 420 80 {lab=outa}
+N 420 80 420 170 {lab=outa}
+N 460 0 460 120 {lab=outb}
+N 460 120 460 200 {lab=outb}
+N 80 280 80 320 {lab=xa}
+N 80 320 260 320 {lab=xa}
+N 260 320 420 320 {lab=xa}
+N 420 230 420 320 {lab=xa}
+N 260 370 260 320 {lab=xa}
+N 420 370 420 320 {lab=xa}
+N 260 430 260 480 {lab=tail}
+N 260 480 420 480 {lab=tail}
+N 420 480 600 480 {lab=tail}
+N 420 430 420 480 {lab=tail}
+N 460 400 490 400 {lab=refn}
+N 940 -30 940 -80 {lab=vdd}
+N 780 -30 780 -80 {lab=vdd}
+N 1120 220 1120 -80 {lab=vdd}
+N 1120 -80 940 -80 {lab=vdd}
+N 940 -80 780 -80 {lab=vdd}
+N 780 -80 600 -80 {lab=vdd}
+N 980 0 1000 0 {lab=clk}
+N 780 30 780 120 {lab=outb}
+N 780 120 780 170 {lab=outb}
+N 740 0 740 80 {lab=outa}
+N 740 80 740 200 {lab=outa}
+N 1120 280 1120 320 {lab=xb}
+N 1120 320 940 320 {lab=xb}
+N 940 320 780 320 {lab=xb}
+N 780 230 780 320 {lab=xb}
+N 940 370 940 320 {lab=xb}
+N 780 370 780 320 {lab=xb}
+N 940 430 940 480 {lab=tail}
+N 940 480 780 480 {lab=tail}
+N 780 480 600 480 {lab=tail}
+N 780 430 780 480 {lab=tail}
+N 740 400 710 400 {lab=refp}
+N 260 30 260 80 {lab=outa}
+N 260 80 420 80 {lab=outa}
+N 420 80 740 80 {lab=outa}
+N 940 30 940 120 {lab=outb}
+N 940 120 780 120 {lab=outb}
+N 780 120 460 120 {lab=outb}
+N 0 400 220 400 {lab=inp}
+N 0 -80 80 -80 {lab=vdd}
+N 980 400 1010 400 {lab=inn}
+N 600 480 600 505 {lab=tail}
+N 600 505 600 530 {lab=tail}
+N 0 580 540 580 {lab=clk}
+N 540 580 540 560 {lab=clk}
+N 540 560 560 560 {lab=clk}
+N 600 590 600 640 {lab=vss}
+N 600 640 0 640 {lab=vss}
+N 1420 -30 1420 -60 {lab=vdd}
+N 1600 -30 1600 -60 {lab=vdd}
+N 1420 0 1510 0 {lab=vdd}
+N 1510 0 1600 0 {lab=vdd}
+N 1510 -60 1510 0 {lab=vdd}
+N 1420 30 1420 60 {lab=q}
+N 1420 60 1510 60 {lab=q}
+N 1510 60 1600 60 {lab=q}
+N 1600 60 1600 30 {lab=q}
+N 1510 60 1510 95 {lab=q}
+N 1510 95 1510 130 {lab=q}
+N 1510 190 1510 210 {lab=nQ}
+N 1510 210 1510 230 {lab=nQ}
+N 1380 0 1380 130 {lab=outa}
+N 1380 130 1380 260 {lab=outa}
+N 1380 260 1470 260 {lab=outa}
+N 1640 0 1640 80 {lab=q_b}
+N 1640 80 1640 160 {lab=q_b}
+N 1640 160 1550 160 {lab=q_b}
+N 1510 290 1510 320 {lab=vss}
+N 1820 -30 1820 -60 {lab=vdd}
+N 2000 -30 2000 -60 {lab=vdd}
+N 1820 0 1910 0 {lab=vdd}
+N 1910 0 2000 0 {lab=vdd}
+N 1910 -60 1910 0 {lab=vdd}
+N 1820 30 1820 60 {lab=q_b}
+N 1820 60 1910 60 {lab=q_b}
+N 1910 60 2000 60 {lab=q_b}
+N 2000 60 2000 30 {lab=q_b}
+N 1910 60 1910 95 {lab=q_b}
+N 1910 95 1910 130 {lab=q_b}
+N 1910 190 1910 210 {lab=nQB}
+N 1910 210 1910 230 {lab=nQB}
+N 1780 0 1780 130 {lab=outb}
+N 1780 130 1780 260 {lab=outb}
+N 1780 260 1870 260 {lab=outb}
+N 2040 0 2040 80 {lab=q}
+N 2040 80 2040 160 {lab=q}
+N 2040 160 1950 160 {lab=q}
+N 1910 290 1910 320 {lab=vss}
+N 2220 -30 2220 -60 {lab=vdd}
+N 2400 -30 2400 -60 {lab=vdd}
+N 2220 0 2310 0 {lab=vdd}
+N 2310 0 2400 0 {lab=vdd}
+N 2310 -60 2310 0 {lab=vdd}
+N 2220 30 2220 60 {lab=done}
+N 2220 60 2310 60 {lab=done}
+N 2310 60 2400 60 {lab=done}
+N 2400 60 2400 30 {lab=done}
+N 2310 60 2310 95 {lab=done}
+N 2310 95 2310 130 {lab=done}
+N 2310 190 2310 210 {lab=nD}
+N 2310 210 2310 230 {lab=nD}
+N 2180 0 2180 130 {lab=outa}
+N 2180 130 2180 260 {lab=outa}
+N 2180 260 2270 260 {lab=outa}
+N 2440 0 2440 80 {lab=outb}
+N 2440 80 2440 160 {lab=outb}
+N 2440 160 2350 160 {lab=outb}
+N 2310 290 2310 320 {lab=vss}
+N 1420 -60 1510 -60 {lab=vdd}
+N 1510 -60 1600 -60 {lab=vdd}
+N 1600 -60 1820 -60 {lab=vdd}
+N 1820 -60 1910 -60 {lab=vdd}
+N 1910 -60 2000 -60 {lab=vdd}
+N 2000 -60 2220 -60 {lab=vdd}
+N 2220 -60 2310 -60 {lab=vdd}
+N 2310 -60 2400 -60 {lab=vdd}
+N 1510 320 1910 320 {lab=vss}
+N 1910 320 2310 320 {lab=vss}
+C {iopin.sym} 0 -80 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 0 640 0 1 {name=p2 lab=vss}
+C {ipin.sym} 0 580 0 0 {name=p3 lab=clk}
+C {ipin.sym} 0 400 0 0 {name=p4 lab=inp}
+C {ipin.sym} -160 720 0 0 {name=p5 lab=inn}
+C {ipin.sym} -160 760 0 0 {name=p6 lab=refp}
+C {ipin.sym} -160 800 0 0 {name=p7 lab=refn}
+C {opin.sym} 2600 60 0 0 {name=p8 lab=q}
+C {opin.sym} 2600 100 0 0 {name=p9 lab=q_b}
+C {opin.sym} 2600 140 0 0 {name=p10 lab=done}
+T {StrongARM core} 40 -180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=MCA L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 1 {name=MPA L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 200 0 1 {name=MNA L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 60 250 0 0 {name=MCXA L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 400 0 0 {name=MS1 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 400 0 1 {name=MR1 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 260 0 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 0 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 200 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 250 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 400 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 400 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 0 0 0 {name=l7 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 40 250 0 0 {name=l8 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 80 320 0 0 {name=l9 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 490 400 0 1 {name=l10 sig_type=std_logic lab=refn}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 1 {name=MCB L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 0 0 0 {name=MPB L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=MNB L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 250 0 1 {name=MCXB L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 400 0 1 {name=MS2 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 400 0 0 {name=MR2 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 940 0 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 200 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 250 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 400 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 400 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 0 0 1 {name=l17 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1160 250 0 1 {name=l18 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1120 320 0 1 {name=l19 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 710 400 0 0 {name=l20 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 260 80 0 0 {name=l21 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 940 120 0 1 {name=l22 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 1010 400 0 1 {name=l23 sig_type=std_logic lab=inn}
+C {sky130_fd_pr/nfet_01v8.sym} 580 560 0 0 {name=MT L=0.15 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 505 0 1 {name=l24 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 600 560 0 1 {name=l25 sig_type=std_logic lab=vss}
+T {tail, wide for a fast start} 640 600 0 0 0.2 0.2 {}
+T {pairs sized for offset} 80 440 0 0 0.2 0.2 {}
+T {lvt, so the winning side recovers early and stays high} 300 -150 0 0 0.2 0.2 {}
+T {SR latch and done} 1340 -180 0 0 0.3 0.3 {}
+T {Weak pull-ups keep the NAND threshold low, so the common-mode dip of outa and outb never trips it.} 1340 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPQ1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 30 0 0 {name=l53 lab=q}
-C {lab_pin.sym} 1420 -30 0 0 {name=l54 lab=vdd}
-C {lab_pin.sym} 1380 0 0 0 {name=l55 lab=outa}
-C {lab_pin.sym} 1420 0 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPQ2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=l57 lab=q}
-C {lab_pin.sym} 1620 -30 0 0 {name=l58 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l59 lab=q_b}
-C {lab_pin.sym} 1620 0 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MNQ2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 0 {name=l61 lab=q}
-C {lab_pin.sym} 1520 230 0 0 {name=l62 lab=nQ}
-C {lab_pin.sym} 1480 200 0 0 {name=l63 lab=q_b}
-C {lab_pin.sym} 1520 200 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MNQ1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 0 {name=l65 lab=nQ}
-C {lab_pin.sym} 1520 430 0 0 {name=l66 lab=vss}
-C {lab_pin.sym} 1480 400 0 0 {name=l67 lab=outa}
-C {lab_pin.sym} 1520 400 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 0 0 1 {name=MPQ2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1530 160 0 1 {name=MNQ2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1490 260 0 0 {name=MNQ1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1510 95 0 1 {name=l26 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1510 210 0 1 {name=l27 sig_type=std_logic lab=nQ}
+C {lab_pin.sym} 1380 130 0 0 {name=l28 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 1640 80 0 1 {name=l29 sig_type=std_logic lab=q_b}
+C {lab_pin.sym} 1510 160 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1510 260 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MPQB1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 0 {name=l69 lab=q_b}
-C {lab_pin.sym} 1820 -30 0 0 {name=l70 lab=vdd}
-C {lab_pin.sym} 1780 0 0 0 {name=l71 lab=outb}
-C {lab_pin.sym} 1820 0 0 0 {name=l72 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPQB2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 0 {name=l73 lab=q_b}
-C {lab_pin.sym} 2020 -30 0 0 {name=l74 lab=vdd}
-C {lab_pin.sym} 1980 0 0 0 {name=l75 lab=q}
-C {lab_pin.sym} 2020 0 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MNQB2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 170 0 0 {name=l77 lab=q_b}
-C {lab_pin.sym} 1920 230 0 0 {name=l78 lab=nQB}
-C {lab_pin.sym} 1880 200 0 0 {name=l79 lab=q}
-C {lab_pin.sym} 1920 200 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MNQB1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 370 0 0 {name=l81 lab=nQB}
-C {lab_pin.sym} 1920 430 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} 1880 400 0 0 {name=l83 lab=outb}
-C {lab_pin.sym} 1920 400 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 0 0 1 {name=MPQB2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1930 160 0 1 {name=MNQB2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1890 260 0 0 {name=MNQB1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1910 95 0 1 {name=l32 sig_type=std_logic lab=q_b}
+C {lab_pin.sym} 1910 210 0 1 {name=l33 sig_type=std_logic lab=nQB}
+C {lab_pin.sym} 1780 130 0 0 {name=l34 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 2040 80 0 1 {name=l35 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1910 160 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1910 260 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MPD1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 30 0 0 {name=l85 lab=done}
-C {lab_pin.sym} 2220 -30 0 0 {name=l86 lab=vdd}
-C {lab_pin.sym} 2180 0 0 0 {name=l87 lab=outa}
-C {lab_pin.sym} 2220 0 0 0 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPD2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 30 0 0 {name=l89 lab=done}
-C {lab_pin.sym} 2420 -30 0 0 {name=l90 lab=vdd}
-C {lab_pin.sym} 2380 0 0 0 {name=l91 lab=outb}
-C {lab_pin.sym} 2420 0 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=MND2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 170 0 0 {name=l93 lab=done}
-C {lab_pin.sym} 2320 230 0 0 {name=l94 lab=nD}
-C {lab_pin.sym} 2280 200 0 0 {name=l95 lab=outb}
-C {lab_pin.sym} 2320 200 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 400 0 0 {name=MND1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 370 0 0 {name=l97 lab=nD}
-C {lab_pin.sym} 2320 430 0 0 {name=l98 lab=vss}
-C {lab_pin.sym} 2280 400 0 0 {name=l99 lab=outa}
-C {lab_pin.sym} 2320 400 0 0 {name=l100 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 0 0 1 {name=MPD2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2330 160 0 1 {name=MND2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2290 260 0 0 {name=MND1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2310 95 0 1 {name=l38 sig_type=std_logic lab=done}
+C {lab_pin.sym} 2310 210 0 1 {name=l39 sig_type=std_logic lab=nD}
+C {lab_pin.sym} 2180 130 0 0 {name=l40 sig_type=std_logic lab=outa}
+C {lab_pin.sym} 2440 80 0 1 {name=l41 sig_type=std_logic lab=outb}
+C {lab_pin.sym} 2310 160 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2310 260 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 -60 0 0 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1510 320 0 0 {name=l45 sig_type=std_logic lab=vss}
