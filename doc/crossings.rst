@@ -147,17 +147,12 @@ marked unmet.
 ============
 
 Three cases miss a row at a crossing and are listed in signoff/pending.
+doc/open_rows.rst gives the analysis and the attempts for each.
 
-- At fast_hot_low the DC gain falls to 75.3 dB. vcmi follows the faster
-  devices up while the supply is low, so the NMOS cascodes lose headroom at
-  the lowest output, as at ff before the cascodes were widened.
-- At slow_hot the output common mode ends 15.9 mV from vcm (9.8 mV at
-  fast_passives_high). Both corners are hot with resistors and capacitors
-  high, where the replica that sets cmbias departs most from the converged
-  control voltage.
+- At fast_hot_low the DC gain falls to 75.3 dB at the ends of the swing.
+- At slow_hot the output common mode ends 15.9 mV from vcm.
 - The nominal gain error of the four-conversion bench exceeds 0.1% at three
-  crossings, worst -0.218% at fast_cold. Most of it is the next stage's
-  top-plate kick on the outputs (doc/open_rows.rst). The limit of 0.1% belongs to the mismatch row at 3 sigma, and
-  this bench fits the gain from three small inputs, so the row is a design
-  check of this file rather than a limit of the specification. The stage
-  bench's residue error at those corners has not been run.
+  crossings, worst -0.218% at fast_cold. The 0.1% belongs to the mismatch
+  row at 3 sigma, so this is a design check of the crossing configuration
+  rather than a limit of the specification. The stage bench has not been
+  run at the crossings.

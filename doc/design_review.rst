@@ -77,9 +77,9 @@ The first review found seven major faults and three minor ones.
    * - CPU estimate 85 against 78 minutes
      - minor
      - bench table recounted
-     - the whole mdac run of this landing took 16 min 50 s on 8 cores (the
-       ota run 2 min 17 s); the three stage runs and the 30 gain samples
-       take most of it
+     - CI's whole run of this landing, both configurations, took 15 min
+       53 s on 8 cores; the three stage runs and the 30 gain samples take
+       most of it
    * - PMOS booster output range at ss, -10 C
      - minor
      - ota bench prints each booster output against its range
