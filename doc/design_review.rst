@@ -77,9 +77,8 @@ The first review found seven major faults and three minor ones.
    * - CPU estimate 85 against 78 minutes
      - minor
      - bench table recounted
-     - CI's whole run of this landing, both configurations, took 15 min
-       53 s on 8 cores; the three stage runs and the 30 gain samples take
-       most of it
+     - CI's whole run, both configurations, takes about 16 minutes on 8
+       cores; the three stage runs and the 30 gain samples take most of it
    * - PMOS booster output range at ss, -10 C
      - minor
      - ota bench prints each booster output against its range
