@@ -40,14 +40,14 @@ The first review found seven major faults and three minor ones.
      - rst_n resets C1, C2, the control node and the outputs; vcmi from a
        buffer that settles before the first counted conversion
      - rows output_cm (stage) and output_cm_reset (gain, four conversions)
-       at 10 mV: 4.9, 8.1 and 6.6 mV (stage) and 3.7, 7.7 and 3.9 mV (gain)
+       at 10 mV: 4.9, 8.2 and 6.6 mV (stage) and 3.7, 7.7 and 3.9 mV (gain)
        at tt, ss and ff
    * - R3 ladder current drops the DAC reference
      - major
      - ladder on its own pins vrefp_lad and vrefn_lad
      - row code_step (stage): step of the residue error between code
        regions after the gain term is fitted, at most 0.02% of span. It is
-       0.0044, 0.0155 and 0.0030% at tt, ss and ff (whole mdac run). The
+       0.0042, 0.0154 and 0.0029% at tt, ss and ff (whole mdac run). The
        earlier 0.0216% at ff came from a 16 um equalising switch, now
        removed
    * - R4 model leaves out 0.08% of the budget

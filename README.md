@@ -19,7 +19,7 @@ The table gives every row at tt, ss and ff from one whole `signoff run signoff/m
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | function_tt, function | 0 errors in 24 conversions | 0 | 0 | 0 | stage |
-| residue_error | 0.2% of span | 0.032 | 0.132 | 0.065 | stage |
+| residue_error | 0.2% of span | 0.035 | 0.132 | 0.065 | stage |
 | power | 4 mW | 1.64 | | | stage |
 | gain_mismatch (unmet, out of reach: doc/open_rows.rst) | -0.1 to 0.1%, 3 sigma band | -0.162 to -0.025 | | | gain, 30 samples |
 | threshold_high | -40 to 40 mV, 3 sigma band | -23.6 to 16.6 | | | comparator, 30 samples |
@@ -33,9 +33,9 @@ The table gives every row at tt, ss and ff from one whole `signoff run signoff/m
 | area (reported only) | | 37193 um2 | | | drawn core |
 | cm1_phase_margin (project) | 45 deg or more | 88.6 | 88.4 | 88.7 | ota |
 | vcmi_phase_margin (project) | 45 deg or more | 91.1 | 94.6 | 90.9 | vcmi |
-| output_cm (project) | 10 mV or less | 4.9 | 8.1 | 6.6 | stage |
+| output_cm (project) | 10 mV or less | 4.9 | 8.2 | 6.6 | stage |
 | output_cm_reset (project) | 10 mV or less | 3.7 | 7.7 | 3.9 | gain |
-| code_step (project) | 0.02% of span or less | 0.0044 | 0.0155 | 0.0030 | stage |
+| code_step (project) | 0.02% of span or less | 0.0042 | 0.0154 | 0.0029 | stage |
 | next_lead (project) | 0.3 ns or more | 0.77 | 1.05 | 0.64 | stage |
 | threshold_edge_function (project) | 0 | | 0 | 0 | threshold |
 | threshold_edge_residue (project) | 0.2% of span | | 0.115 | 0.029 | threshold |
