@@ -14,6 +14,7 @@ vinn_src vinn_s 0 pwl(0 0.9 123n 0.9 123.5n 0.94 173n 0.94 173.5n 0.86 223n 0.86
 rinp vinp_s vinp 100
 rinn vinn_s vinn 100
 
+.include ../spice/mdac_stage.spice
 .include stage_fixture.sp
 
 .tran 0.1n 305n

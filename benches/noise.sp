@@ -171,6 +171,9 @@ print cap_ff kt_c_uv
 * ------------------------------------------------------------------------
 
 noise v(outp, outn) vinp dec 20 1e3 1e10
+setplot noise1
+let input_density_nv = 1e9 * onoise_spectrum / 2
+wrdata noise_density.txt input_density_nv
 setplot noise2
 let amp_noise_uv = 1e6 * onoise_total / 2
 let kt_c_uv = ac1.kt_c_uv

@@ -231,6 +231,7 @@ ac dec 20 1e4 1e10
 let tdiff = -(v(snp) - v(snn)) / (v(gp) - v(gn))
 let tdiff_db = db(tdiff)
 let tdiff_ph = 180 / pi * cph(tdiff)
+wrdata loop_gain.txt tdiff_db tdiff_ph
 meas ac loop_ugf_hz when tdiff_db = 0
 meas ac tdiff_ph_ugf find tdiff_ph at = loop_ugf_hz
 let phase_margin_deg = 180 + tdiff_ph_ugf

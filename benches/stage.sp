@@ -28,6 +28,7 @@ vinn_src vinn_s 0 pwl(
 rinp vinp_s vinp 100
 rinn vinn_s vinn 100
 
+.include ../spice/mdac_stage.spice
 .include stage_fixture.sp
 
 .tran 0.1n 1305n

@@ -2,8 +2,6 @@
 * stage_fixture.sp        supplies, clocks, stage and next-stage load
 * ==========================================================================
 
-.include ../spice/mdac_stage.spice
-
 .param vcm=0.9 vrp=1.15 vrn=0.65
 
 * --------------------------------------------------------------------------
