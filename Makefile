@@ -67,6 +67,7 @@ stage: netlists logic
 
 test: netlists logic layout
 	tclsh tests/run_tests.tcl
+	tclsh tests/routed_tests.tcl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # The committed picture doc/ota_layout.png is made by this target
