@@ -91,10 +91,17 @@ module mdac_logic (
     // Code register
     // ----------------------------------------------------------------------
 
-    logic clear_b, window, load_hi, load_lo, hi, lo;
+    logic clear_b, closed, window, load_hi, load_lo, hi, lo;
 
     assign clear_b = ~ph1e_core & rst_n;
-    assign window  = comp_clk_core & ~ph2_in;
+
+    // The window shuts when the bench ph2 rises and stays shut until the
+    // clear. comp_clk stays high until ph1e rises, about 2 ns after the
+    // bench ph2 falls, so a window closed by ph2_in alone would open again
+    // and load a late decision while ph2 still holds the DAC switches.
+    (* keep *) sky130_fd_sc_hd__dlrtp_1 closed_latch (.D(rst_n), .GATE(ph2_in), .RESET_B(clear_b), .Q(closed));
+
+    assign window  = comp_clk_core & ~ph2_in & ~closed;
     assign load_hi = window & done_hi;
     assign load_lo = window & done_lo;
 
