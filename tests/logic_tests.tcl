@@ -1,0 +1,112 @@
+#!/usr/bin/env tclsh
+# ==========================================================================
+# logic_tests.tcl        tests of the logic bench's figures
+# ==========================================================================
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set known_misses [file join $root tests known_misses]
+
+set passed 0
+set failed 0
+set missed {}
+
+# Cases listed in tests/known_misses fail without failing the run
+set listed {}
+if {[file exists $known_misses]} {
+    set channel [open $known_misses]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^\s*(\w+)} $line -> name]} { lappend listed $name }
+    }
+    close $channel
+}
+
+proc logic {bench reset {netlist logic_outputs.v}} {
+    set paths {}
+    foreach name [list $bench $reset $netlist] { lappend paths [file join $::cases $name] }
+    set status [catch {exec tclsh [file join $::root benches logic.tcl] -logs {*}$paths 2>@1} output]
+    set figures {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return [list $status $figures]
+}
+
+proc check {name condition} {
+    if {[uplevel 1 [list expr $condition]]} {
+        incr ::passed
+        puts "ok    $name"
+    } elseif {$name in $::listed} {
+        lappend ::missed $name
+        puts "miss  $name (listed)"
+    } else {
+        incr ::failed
+        puts "FAIL  $name"
+    }
+}
+
+proc figure {figures name} {
+    if {[dict exists $figures $name]} { return [dict get $figures $name] }
+    return ""
+}
+
+# --------------------------------------------------------------------------
+# Known answers
+# --------------------------------------------------------------------------
+
+lassign [logic logic_tb_known.log logic_reset_clean.log] status figures
+check logic_known_status {$status == 0}
+check logic_known_failures {[figure $figures failures] eq "3"}
+check logic_known_counts {[figure $figures periods] eq "14" && [figure $figures checks] eq "310"}
+check logic_known_margin {[figure $figures capture_hold_ns] eq "2.876" && [figure $figures ph1e_lead_ns] eq "0.719"}
+check logic_known_order {[figure $figures order_low_first] eq "3" && [figure $figures order_high_first] eq "4"}
+check logic_clean_reset {[figure $figures unknown_outputs] eq "0" && [figure $figures missing_outputs] eq "0"}
+
+lassign [logic logic_tb_clean.log logic_reset_known.log] status figures
+check logic_clean_failures {$status == 0 && [figure $figures failures] eq "0"}
+check logic_negative_margin {[figure $figures capture_hold_ns] eq "-0.250"}
+check logic_reset_known {[figure $figures unknown_outputs] eq "5" && [figure $figures reset_samples] eq "1700"}
+
+lassign [logic logic_tb_clean.log logic_reset_many.log] status figures
+check logic_reset_past_list {$status == 0 && [figure $figures unknown_outputs] eq "25"}
+
+# An output left out of the check list counts as unknown
+lassign [logic logic_tb_clean.log logic_reset_missing_output.log] status figures
+check logic_reset_missing_output {$status == 0 && [figure $figures unknown_outputs] eq "1" && [figure $figures missing_outputs] eq "1"}
+
+# --------------------------------------------------------------------------
+# Garbled and missing input must fail
+# --------------------------------------------------------------------------
+
+foreach log {logic_tb_garbled.log logic_tb_no_summary.log logic_tb_miscount.log logic_tb_summary_garbled.log
+             logic_tb_after_summary.log logic_tb_empty.log logic_tb_absent.log} {
+    lassign [logic $log logic_reset_clean.log] status figures
+    check "rejects_[file rootname $log]" {$status != 0 && [figure $figures failures] eq ""}
+}
+
+foreach log {logic_reset_garbled.log logic_reset_no_summary.log logic_reset_miscount.log
+             logic_reset_stray_output.log logic_reset_absent.log} {
+    lassign [logic logic_tb_clean.log $log] status figures
+    check "rejects_[file rootname $log]" {$status != 0 && [figure $figures unknown_outputs] eq ""}
+}
+
+lassign [logic logic_tb_clean.log logic_reset_clean.log logic_absent.v] status figures
+check rejects_missing_netlist {$status != 0 && [figure $figures unknown_outputs] eq ""}
+
+lassign [logic logic_tb_clean.log logic_reset_clean.log logic_tb_clean.log] status figures
+check rejects_netlist_without_outputs {$status != 0 && [figure $figures unknown_outputs] eq ""}
+
+# A run with no folder to work in cannot start
+set saved [array get env SIGNOFF_DIR]
+unset -nocomplain env(SIGNOFF_DIR)
+set status [catch {exec tclsh [file join $root benches logic.tcl] 2>@1} output]
+check rejects_run_without_folder {$status != 0 && ![regexp -line {^failures = } $output]}
+set env(SIGNOFF_DIR) [file join $cases no_such_folder]
+set status [catch {exec tclsh [file join $root benches logic.tcl] 2>@1} output]
+check rejects_run_in_absent_folder {$status != 0 && ![regexp -line {^failures = } $output]}
+unset env(SIGNOFF_DIR)
+array set env $saved
+
+if {[llength $missed]} { puts "listed misses: [join $missed {, }]" }
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
