@@ -21,8 +21,8 @@ proc read_lines {path} {
 # Log readers
 # --------------------------------------------------------------------------
 
-# Every line of a bench log must be a failure, an order count, a margin or
-# the one summary, which comes last.
+# Every line of a bench log must be a failure, an order count, a margin,
+# an event's earliest and latest time, or the one summary, which comes last.
 proc bench_figures {log} {
     set failed 0
     set figures [dict create]
@@ -36,6 +36,10 @@ proc bench_figures {log} {
             dict set figures order_$name $count
         } elseif {[regexp {^margin (\w+) = (-?[0-9]+\.[0-9]+)$} $line -> name value]} {
             dict set figures $name $value
+        } elseif {[regexp {^event (\w+) = (-?[0-9]+\.[0-9]+) (-?[0-9]+\.[0-9]+)$} $line -> name earliest latest]} {
+            if {$earliest > $latest} { fail "$log: $name spans $earliest to $latest" }
+            dict set figures ${name}_earliest_ns $earliest
+            dict set figures ${name}_latest_ns $latest
         } elseif {[regexp {^logic_tb: periods = (\d+) checks = (\d+) failures = (\d+)$} $line -> periods checks failures]} {
             set summary $line
         } else {

@@ -4,6 +4,11 @@
 
 `timescale 1ns/1ps
 
+// The tests of the bench itself run one pass of the plan
+`ifndef PASSES
+`define PASSES 2
+`endif
+
 module logic_tb;
 
     // ----------------------------------------------------------------------
@@ -155,7 +160,7 @@ module logic_tb;
         add_model(-0.3);
         add_reset(2 * PERIOD + 8.0, 1);
 
-        for (int pass = 0; pass < 2; pass++) begin
+        for (int pass = 0; pass < `PASSES; pass++) begin
             foreach (far_inputs[i]) add_model(far_inputs[i]);
 
             // Inputs at a threshold, each after a conversion of the other code
@@ -265,6 +270,36 @@ module logic_tb;
     end
 
     // ----------------------------------------------------------------------
+    // Event times
+    // ----------------------------------------------------------------------
+
+    // Times are taken from the period's start, and events up to the next
+    // input step belong to the period that they end (ph2_fall near 50 ns).
+    localparam int EVENTS = 8;
+    string event_name [EVENTS] = '{"ph1e_fall", "comp_clk_rise", "ph1_fall", "code_final",
+                                   "ph2_rise", "ph2_fall", "ph1e_rise", "clear"};
+    real event_earliest [EVENTS];
+    real event_latest   [EVENTS];
+    real reset_rise = -100.0;
+
+    initial foreach (event_name[i]) begin
+        event_earliest[i] = 1e9;
+        event_latest[i] = -1e9;
+    end
+
+    function automatic real in_cycle(input real t);
+        return t - PERIOD * $floor((t - INPUT_STEP) / PERIOD);
+    endfunction
+
+    task automatic note_event(input int index, input real t);
+        if (t < 5.0) return;
+        if (in_cycle(t) < event_earliest[index]) event_earliest[index] = in_cycle(t);
+        if (in_cycle(t) > event_latest[index]) event_latest[index] = in_cycle(t);
+    endtask
+
+    always @(posedge rst_n) reset_rise = $realtime;
+
+    // ----------------------------------------------------------------------
     // Phase order at the outputs
     // ----------------------------------------------------------------------
 
@@ -272,10 +307,16 @@ module logic_tb;
     real t_ph2_rise = -1, t_ph2_fall = -1;
     real lead_min = 1e9, gap_rise_min = 1e9, gap_fall_min = 1e9;
 
-    always @(negedge ph1e) if ($realtime > 5.0) t_ph1e_fall = $realtime;
+    always @(negedge ph1e) if ($realtime > 5.0) begin
+        t_ph1e_fall = $realtime;
+        note_event(0, $realtime);
+    end
+
+    always @(posedge comp_clk) if ($realtime - reset_rise > 1.0) note_event(1, $realtime);
 
     always @(negedge ph1) if ($realtime > 5.0) begin
         t_ph1_fall = $realtime;
+        note_event(2, $realtime);
         check(t_ph1e_fall > t_ph1e_rise && t_ph1_fall - t_ph1e_fall >= LEAD_MIN,
               $sformatf("ph1 fell %0.3f ns after ph1e, %0.1f ns needed", t_ph1_fall - t_ph1e_fall, LEAD_MIN));
         if (t_ph1e_fall > t_ph1e_rise && t_ph1_fall - t_ph1e_fall < lead_min)
@@ -284,6 +325,7 @@ module logic_tb;
 
     always @(posedge ph1e) begin
         t_ph1e_rise = $realtime;
+        note_event(6, $realtime);
         if (t_ph2_fall > 0) begin
             check(t_ph1e_rise - t_ph2_fall >= GAP_MIN,
                   $sformatf("ph1e rose %0.3f ns after ph2 fell, %0.1f ns needed", t_ph1e_rise - t_ph2_fall, GAP_MIN));
@@ -298,12 +340,16 @@ module logic_tb;
 
     always @(posedge ph2) begin
         t_ph2_rise = $realtime;
+        note_event(4, $realtime);
         check(t_ph1_fall > t_ph1_rise && t_ph2_rise - t_ph1_fall >= GAP_MIN,
               $sformatf("ph2 rose %0.3f ns after ph1 fell, %0.1f ns needed", t_ph2_rise - t_ph1_fall, GAP_MIN));
         if (t_ph2_rise - t_ph1_fall < gap_rise_min) gap_rise_min = t_ph2_rise - t_ph1_fall;
     end
 
-    always @(negedge ph2) if ($realtime > 5.0) t_ph2_fall = $realtime;
+    always @(negedge ph2) if ($realtime > 5.0) begin
+        t_ph2_fall = $realtime;
+        note_event(5, $realtime);
+    end
 
     // Phase 2 high together with either phase 1 output is an overlap
     always @(ph1 or ph1e or ph2) begin
@@ -324,7 +370,7 @@ module logic_tb;
 
     for (genvar i = 0; i < PAIRS; i++) begin : complement
         real equal_since = 0.0;
-        bit  equal = 1;
+        bit  equal = 0;
         always @(true_side[i] or complement_side[i]) begin
             if (true_side[i] === ~complement_side[i] && true_side[i] !== 1'bx && true_side[i] !== 1'bz) begin
                 if (equal && $realtime > 5.0)
@@ -481,6 +527,7 @@ module logic_tb;
         t_code_change = $realtime;
         if (hold_pending) begin
             hold_pending = 0;
+            note_event(7, $realtime);
             check($realtime > t_capture, "code changed at the capture edge");
             if ($realtime - t_capture < hold_min) hold_min = $realtime - t_capture;
         end
@@ -539,6 +586,7 @@ module logic_tb;
             check(t_code_change < t_ph2_rise,
                   $sformatf("period %0d: code moved %0.3f ns after ph2 rose", k, t_code_change - t_ph2_rise));
             if (t_ph2_rise - t_code_change < settle_min) settle_min = t_ph2_rise - t_code_change;
+            if (t_code_change > t_ph1e_fall) note_event(3, t_code_change);
             if ($realtime - t_code_change < setup_min) setup_min = $realtime - t_code_change;
         end
 
@@ -572,6 +620,9 @@ module logic_tb;
         margin("code_settle_ns", settle_min);
         margin("capture_setup_ns", setup_min);
         margin("capture_hold_ns", hold_min);
+        foreach (event_name[i])
+            if (event_latest[i] > -1e8)
+                $display("event %s = %0.3f %0.3f", event_name[i], event_earliest[i], event_latest[i]);
         $display("logic_tb: periods = %0d checks = %0d failures = %0d", periods, checks, failures);
         $finish(0);
     endtask

@@ -75,6 +75,61 @@ lassign [logic logic_tb_clean.log logic_reset_missing_output.log] status figures
 check logic_reset_missing_output {$status == 0 && [figure $figures unknown_outputs] eq "1" && [figure $figures missing_outputs] eq "1"}
 
 # --------------------------------------------------------------------------
+# The bench around a stand-in of the logic with set delays
+# --------------------------------------------------------------------------
+
+proc double {args} {
+    set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] logic_double_[pid]]
+    file mkdir $work
+    set log [file join $work bench.log]
+    set defines {-DPASSES=1}
+    foreach define $args { lappend defines -D$define }
+    set built [catch {exec iverilog -g2012 {*}$defines -o [file join $work bench.vvp] \
+        [file join $::root benches logic_tb.sv] [file join $::root model mdac_stage.sv] \
+        [file join $::cases logic_double.sv] 2>@1} output]
+    if {$built || [catch {exec vvp -n [file join $work bench.vvp] > $log 2>@1}]} {
+        file delete -force $work
+        return [list 1 {}]
+    }
+    set status [catch {exec tclsh [file join $::root benches logic.tcl] -logs $log \
+        [file join $::cases logic_reset_clean.log] [file join $::cases logic_outputs.v] 2>@1} output]
+    file delete -force $work
+    set figures {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return [list $status $figures]
+}
+
+lassign [double] status figures
+check double_clean {$status == 0 && [figure $figures failures] eq "0" && [figure $figures periods] > 200}
+check double_lead {[figure $figures ph1e_lead_ns] eq "0.700"}
+check double_gap_after_ph2 {[figure $figures gap_ph2_ph1e_ns] eq "0.900"}
+check double_hold {[figure $figures capture_hold_ns] eq "2.000"}
+check double_orders {[figure $figures order_high_first] > 0 && [figure $figures order_low_first] > 0 && [figure $figures order_both_late] > 0 && [figure $figures order_both_never] > 0}
+set periods [figure $figures periods]
+
+# One failure in every period, and the margin read as set
+lassign [double LEAD_NS=0.2] status figures
+check double_short_lead {$status == 0 && [figure $figures ph1e_lead_ns] eq "0.200" && [figure $figures failures] == $periods}
+
+# ph1 falling ahead of ph1e is a swapped edge, never a lead
+lassign [double LEAD_NS=-0.3] status figures
+check double_swapped_lead {$status == 0 && [figure $figures failures] >= $periods && [figure $figures ph1e_lead_ns] eq ""}
+
+lassign [double REOPEN] status figures
+check double_reopened_window {$status == 0 && [figure $figures failures] > 0}
+
+lassign [double CLEAR_EARLY] status figures
+check double_early_clear {$status == 0 && [figure $figures failures] >= $periods - 10}
+
+# The worst period is found whichever comes first
+foreach order {0 1} {
+    lassign [double ALTERNATE ORDER=$order] status figures
+    check double_alternate_$order {$status == 0 && [figure $figures ph1e_lead_ns] eq "0.700" && [figure $figures gap_ph2_ph1e_ns] eq "0.900" && [figure $figures capture_hold_ns] eq "2.000"}
+}
+
+# --------------------------------------------------------------------------
 # Garbled and missing input must fail
 # --------------------------------------------------------------------------
 
