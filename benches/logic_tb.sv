@@ -127,6 +127,7 @@ module logic_tb;
     int  reset_count = 0;
 
     task automatic add_model(input real value);
+        if (total == MAX_PERIODS) $fatal(1, "logic_tb: plan longer than %0d periods", MAX_PERIODS);
         plan_vin[total] = value;
         plan_forced[total] = 0;
         plan_t_hi[total] = NEVER;
@@ -135,6 +136,7 @@ module logic_tb;
     endtask
 
     task automatic add_forced(input real value, input real t_hi, input real t_lo);
+        if (total == MAX_PERIODS) $fatal(1, "logic_tb: plan longer than %0d periods", MAX_PERIODS);
         plan_vin[total] = value;
         plan_forced[total] = 1;
         plan_t_hi[total] = t_hi;
@@ -444,7 +446,7 @@ module logic_tb;
     // ----------------------------------------------------------------------
 
     real t_done_hi = NEVER, t_done_lo = NEVER;
-    bit  q_hi_closed = 0, q_lo_closed = 0;
+    bit  q_hi_closed = 0, q_lo_closed = 0, q_hi_after = 0, q_lo_after = 0;
     bit  reset_seen = 0;
 
     always @(posedge comp_clk) begin
@@ -455,9 +457,14 @@ module logic_tb;
     always @(posedge done_hi) if (t_done_hi == NEVER) t_done_hi = in_period($realtime);
     always @(posedge done_lo) if (t_done_lo == NEVER) t_done_lo = in_period($realtime);
 
+    // q settles a little after done and holds the last decision until
+    // then, so a decision inside the band may leave either value loaded
     always @(posedge ph2_in) begin
         q_hi_closed = q_hi;
         q_lo_closed = q_lo;
+        #(BAND_END - PH2_RISE);
+        q_hi_after = q_hi;
+        q_lo_after = q_lo;
     end
 
     always @(negedge rst_n) reset_seen = 1;
@@ -480,7 +487,7 @@ module logic_tb;
     // Expected code
     // ----------------------------------------------------------------------
 
-    // 0: not loaded, 1: loaded, 2: either
+    // 0: not loaded, 1: loaded, 2: loaded or not
     function automatic int taken(input real t_done);
         if (t_done == NEVER || t_done < 10.0 || t_done > BAND_END) return 0;
         if (t_done < BAND_START) return 1;
@@ -541,6 +548,7 @@ module logic_tb;
         int  hi_taken = taken(t_done_hi);
         int  lo_taken = taken(t_done_lo);
         bit  hi_value = q_hi_closed, lo_value = q_lo_closed;
+        bit  hi_allowed [2], lo_allowed [2];
         int  code = d1 === 1'b1 && d0 === 1'b0 ? 1 : d1 === 1'b0 && d0 === 1'b1 ? 0 :
                               d1 === 1'b0 && d0 === 1'b0 ? -1 : 9;
         int  dac = dp === 1'b1 && dz === 1'b0 && dm === 1'b0 ? 1 :
@@ -560,13 +568,16 @@ module logic_tb;
                 check(comp_clk === 1'b0, $sformatf("period %0d: comp_clk %b under reset", k, comp_clk));
         end else begin
             // Every code that the decisions allow
+            for (int b = 0; b < 2; b++) begin
+                hi_allowed[b] = hi_taken == 0 ? b == 0 : hi_taken == 1 ? b == hi_value :
+                                b == 0 || b == hi_value || b == q_hi_after;
+                lo_allowed[b] = lo_taken == 0 ? b == 0 : lo_taken == 1 ? b == lo_value :
+                                b == 0 || b == lo_value || b == q_lo_after;
+            end
             for (int h = 0; h < 2; h++) for (int l = 0; l < 2; l++) begin
-                bit high = h ? hi_value : 0;
-                bit low  = l ? lo_value : 0;
-                if ((h == 1 && hi_taken == 0) || (h == 0 && hi_taken == 1)) continue;
-                if ((l == 1 && lo_taken == 0) || (l == 0 && lo_taken == 1)) continue;
-                if (code_of(high, low) == code) allowed = 1;
-                expected = {expected, expected == "" ? "" : " or ", code_name(code_of(high, low))};
+                if (!hi_allowed[h] || !lo_allowed[l]) continue;
+                if (code_of(h, l) == code) allowed = 1;
+                expected = {expected, expected == "" ? "" : " or ", code_name(code_of(h, l))};
             end
             check(allowed, $sformatf("period %0d: vin %g, decisions at %0.3f and %0.3f ns, code %b%b, D = %s expected",
                                      k, v, t_done_hi, t_done_lo, d1, d0, expected));

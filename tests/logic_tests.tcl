@@ -120,6 +120,12 @@ check double_swapped_lead {$status == 0 && [figure $figures failures] >= $period
 lassign [double REOPEN] status figures
 check double_reopened_window {$status == 0 && [figure $figures failures] > 0}
 
+lassign [double NO_DEADLINE] status figures
+check double_no_deadline {$status == 0 && [figure $figures failures] > 0}
+
+lassign [double SWAP_SIGN] status figures
+check double_swapped_sign {$status == 0 && [figure $figures failures] > 0}
+
 lassign [double CLEAR_EARLY] status figures
 check double_early_clear {$status == 0 && [figure $figures failures] >= $periods - 10}
 

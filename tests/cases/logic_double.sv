@@ -6,7 +6,8 @@
 // the bench's margins have exact answers: ph1e lead LEAD_NS, gap from the
 // ph2 fall to the ph1e rise 0.9 ns, code hold after the capture edge 2.0 ns.
 // Each delay is doubled in every other period under ALTERNATE, in the
-// order that ORDER (0 or 1) picks.
+// order that ORDER (0 or 1) picks. REOPEN, NO_DEADLINE, SWAP_SIGN and
+// CLEAR_EARLY plant faults in the register and decoder.
 
 `timescale 1ns/1ps
 
@@ -94,6 +95,8 @@ module mdac_logic (
 
 `ifdef REOPEN
     assign window = comp_clk & ~ph2_in;
+`elsif NO_DEADLINE
+    assign window = comp_clk;
 `else
     assign window = comp_clk & ~ph2_in & ~closed;
 `endif
@@ -111,8 +114,13 @@ module mdac_logic (
 
     logic plus, zero, minus;
 
+`ifdef SWAP_SIGN
+    assign plus  = lo & ~hi;
+    assign minus = hi & ~lo;
+`else
     assign plus  = hi & ~lo;
     assign minus = lo & ~hi;
+`endif
     assign zero  = ~(plus | minus);
 
     initial begin
