@@ -2,13 +2,6 @@
 // logic_double.sv        mdac_logic stand-in with set delays, for tests
 // ==========================================================================
 
-// Every edge of interest follows one bench edge through fixed delays, so
-// the bench's margins have exact answers: ph1e lead LEAD_NS, gap from the
-// ph2 fall to the ph1e rise 0.9 ns, code hold after the capture edge 2.0 ns.
-// Each delay is doubled in every other period under ALTERNATE, in the
-// order that ORDER (0 or 1) picks. REOPEN, NO_DEADLINE, SWAP_SIGN and
-// CLEAR_EARLY plant faults in the register and decoder.
-
 `timescale 1ns/1ps
 
 `ifndef LEAD_NS
@@ -28,6 +21,11 @@ module mdac_logic (
     // ----------------------------------------------------------------------
     // Delay scale
     // ----------------------------------------------------------------------
+
+    // Each margin follows one bench edge through fixed delays, so its
+    // answer is exact: ph1e lead LEAD_NS, ph2 fall to ph1e rise 0.9 ns,
+    // code hold after the capture edge 2.0 ns. ALTERNATE doubles every
+    // delay in every other period, starting as ORDER picks.
 
     real scale = 1.0;
     int  decisions = 0;
