@@ -391,7 +391,7 @@ module logic_tb;
     // ----------------------------------------------------------------------
 
     real overlap_since = 0.0, outside_since = 0.0, reset_fall = -100.0;
-    bit  overlapping = 0, outside = 0, hold_pending = 0;
+    bit  overlapping = 0, outside = 0, hold_pending = 0, after_capture = 0;
     real select_edges [16];
     int  select_edge_count = 0;
 
@@ -530,8 +530,13 @@ module logic_tb;
     real t_code_change = 0.0, t_capture = -1.0;
     real setup_min = 1e9, hold_min = 1e9, settle_min = 1e9;
 
+    // After the capture edge the code holds while ph2 still holds the DAC,
+    // unless reset clears it
     always @(d1 or d0) begin
         t_code_change = $realtime;
+        if (after_capture && rst_n)
+            check(t_ph2_fall > t_capture,
+                  $sformatf("code moved to %b%b %0.3f ns after the capture edge, inside phase 2", d1, d0, $realtime - t_capture));
         if (hold_pending) begin
             hold_pending = 0;
             note_event(7, $realtime);
@@ -606,10 +611,12 @@ module logic_tb;
                   $sformatf("period %0d: vres %0.4f V with D = %s, vin %g", k, vres, code_name(dac), v));
 
         hold_pending = code != 0;
+        after_capture = 1;
     endtask
 
     // Cleared before the next comparator window opens
     always @(negedge ph1e) begin
+        after_capture = 0;
         if (t_capture > 0 && rst_n)
             check(d1 === 1'b0 && d0 === 1'b1, $sformatf("code %b%b not cleared before the comparators start", d1, d0));
     end

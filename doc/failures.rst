@@ -155,11 +155,11 @@ Replica trim that moved the amplifier's own operating point
 
 Register window opened again at the end of phase 2
    The code register's window was comp_clk and not the bench ph2. comp_clk
-   stays high until ph1e rises, about 2 ns after the bench ph2 falls, and
-   the comparators hold done until then, so the window opened again at the
-   fall of the bench ph2 and loaded any decision made after the deadline.
-   The DAC select then changed about 24 ns into phase 2, while ph2 still
-   held the DAC switches, and d1 and d0 moved 0.9 ns after the capture
-   edge. The Icarus bench caught it in 58 of 451 periods. A third
+   stays high until ph1e rises, about 2.5 ns after the bench ph2 falls,
+   and the comparators hold done until then, so the window opened again at
+   the fall of the bench ph2 and loaded any decision made after the
+   deadline. d1 and d0 then moved 0.84 ns after the capture edge and the
+   DAC select changed about 24 ns into phase 2, while ph2 still held the
+   DAC switches. The Icarus bench found it in 86 of 451 periods. A third
    dlrtp_1 latch (closed_latch) is now set by the bench ph2 and cleared
    with the register, and it keeps the window shut until the clear.
