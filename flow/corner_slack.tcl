@@ -1,0 +1,12 @@
+# ==========================================================================
+# corner_slack.tcl   worst slack of each corner after extraction
+# ==========================================================================
+
+# Runs at the end of the final report, once the SPEF of the routed design
+# is read.
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+    puts $report [format "%-6s setup %.4f" $corner [worst_slack -corner $corner -max]]
+    puts $report [format "%-6s hold  %.4f" $corner [worst_slack -corner $corner -min]]
+}
+close $report
