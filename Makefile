@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout picture stage test crossings clean
+.PHONY: all netlists logic flow layout picture stage test crossings clean
 
 all: netlists logic layout stage
 
@@ -36,6 +36,20 @@ logic: build/logic/mdac_logic.spice
 build/logic/mdac_logic.spice: rtl/mdac_logic.sv scripts/synth_logic.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -c scripts/synth_logic.tcl
+
+# --------------------------------------------------------------------------
+# Routed logic
+# --------------------------------------------------------------------------
+
+# The stock OpenROAD flow runs into build/flow, and its routed netlist and
+# SPEF become a kit-cell subcircuit for the transistor benches.
+FLOW_SOURCES := rtl/mdac_logic.sv $(wildcard flow/*.tcl flow/*.mk flow/*.sdc)
+
+flow: build/flow/mdac_logic_routed.spice
+
+build/flow/mdac_logic_routed.spice: $(FLOW_SOURCES) build/logic/mdac_logic.spice
+	tclsh flow/run_flow.tcl build/flow
+	tclsh flow/routed_netlist.tcl build/flow build/logic/mdac_logic.spice $@
 
 # --------------------------------------------------------------------------
 # Layout

@@ -45,6 +45,10 @@ if {!$report_only} {
     if {![info exists env(FLOW_HOME)] || ![file isfile $env(FLOW_HOME)/Makefile]} {
         fail "FLOW_HOME does not hold the OpenROAD flow"
     }
+    # A complete run each time, so that every report comes from this run
+    foreach folder {logs objects reports results} {
+        file delete -force [file join $work $folder]
+    }
     file mkdir $work
     set log [file join $work flow.log]
     set command [list make -f $env(FLOW_HOME)/Makefile \
