@@ -31,6 +31,9 @@ if {[llength $argv] == 1} {
     fail "no work folder given and SIGNOFF_DIR is not set"
 }
 set work [file normalize $work]
+if {[file exists [file join $work .git]] || $work eq [file normalize [file join $flow_setup ..]]} {
+    fail "$work is a source tree, not a work folder"
+}
 
 # --------------------------------------------------------------------------
 # Flow

@@ -1,0 +1,160 @@
+#!/usr/bin/env tclsh
+# ==========================================================================
+# flow_tests.tcl   tests of the flow's slack and violation figures
+# ==========================================================================
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set known_misses [file join $root tests known_misses]
+source [file join $root flow flow_figures.tcl]
+
+set passed 0
+set failed 0
+set missed {}
+
+# Cases listed in tests/known_misses fail without failing the run
+set listed {}
+if {[file exists $known_misses]} {
+    set channel [open $known_misses]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^\s*(\w+)} $line -> name]} { lappend listed $name }
+    }
+    close $channel
+}
+
+proc check {name condition} {
+    if {[catch {uplevel 1 [list expr $condition]} result]} {
+        set result 0
+    }
+    if {$result} {
+        incr ::passed
+        puts "ok    $name"
+    } elseif {$name in $::listed} {
+        lappend ::missed $name
+        puts "miss  $name (listed)"
+    } else {
+        incr ::failed
+        puts "FAIL  $name"
+    }
+}
+
+proc near {value expected tolerance} {
+    return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
+}
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc fails {script} {
+    return [catch {uplevel 1 $script}]
+}
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] flow_tests_[pid]]
+file mkdir $scratch
+
+# Lines of a case in the opposite order
+proc reversed {name} {
+    set source [open [case $name]]
+    set lines [lreverse [split [string trim [read $source]] "\n"]]
+    close $source
+    set path [file join $::scratch reversed_$name]
+    set target [open $path w]
+    puts $target [join $lines "\n"]
+    close $target
+    return $path
+}
+
+# --------------------------------------------------------------------------
+# Slack of each corner
+# --------------------------------------------------------------------------
+
+set worst [flow_figures::corner_slack [case flow_slack_known.rpt]]
+check slack_known_setup {[near [dict get $worst setup] 0.1251 1e-9]}
+check slack_known_hold  {[near [dict get $worst hold] 0.2992 1e-9]}
+
+# The worse corner is picked whichever it is and wherever it stands
+foreach name {flow_slack_slow_worse.rpt flow_slack_fast_worse.rpt flow_slack_mixed.rpt} {
+    foreach path [list [case $name] [reversed $name]] {
+        set label [file rootname $name][expr {[string match */reversed_* $path] ? "_reversed" : ""}]
+        set worst [flow_figures::corner_slack $path]
+        check ${label}_setup {[near [dict get $worst setup] -0.2150 1e-9]}
+        check ${label}_hold  {[near [dict get $worst hold] 0.0420 1e-9]}
+    }
+}
+
+foreach name {missing_corner garbled unparsed untimed twice empty} {
+    check slack_${name}_fails [list [fails [list flow_figures::corner_slack [case flow_slack_$name.rpt]]]]
+}
+check slack_absent_fails [fails {flow_figures::corner_slack [case flow_slack_absent.rpt]}]
+
+# --------------------------------------------------------------------------
+# Violations
+# --------------------------------------------------------------------------
+
+check route_drc_known   {[flow_figures::route_drc [case flow_route_known.json]] == 3}
+check route_drc_missing [fails {flow_figures::route_drc [case flow_route_missing.json]}]
+check route_drc_garbled [fails {flow_figures::route_drc [case flow_route_garbled.json]}]
+
+check antenna_known   {[flow_figures::antenna_nets [case flow_route_known.log]] == 2}
+check antenna_missing [fails {flow_figures::antenna_nets [case flow_route_no_antenna.log]}]
+
+check limits_known   {[flow_figures::limit_violations [case flow_finish_known.rpt]] == 6}
+check limits_no_cap  [fails {flow_figures::limit_violations [case flow_finish_no_cap.rpt]}]
+check limits_garbled [fails {flow_figures::limit_violations [case flow_finish_garbled.rpt]}]
+
+# --------------------------------------------------------------------------
+# Whole run from its reports
+# --------------------------------------------------------------------------
+
+# A work folder laid out as the flow leaves it, filled from the cases
+proc work_folder {name files} {
+    set work [file join $::scratch $name]
+    set base sky130hd/mdac_logic/base
+    foreach {case target} $files {
+        set path [file join $work $target]
+        file mkdir [file dirname $path]
+        file copy -force [case $case] $path
+    }
+    return $work
+}
+
+proc report_only {work} {
+    set status [catch {exec tclsh [file join $::root flow run_flow.tcl] -report-only $work 2>@1} output]
+    set figures {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return [list $status $figures]
+}
+
+set base sky130hd/mdac_logic/base
+set run_files [list \
+    flow_slack_known.rpt   reports/$base/6_corner_slack.rpt \
+    flow_finish_known.rpt  reports/$base/6_finish.rpt \
+    flow_route_known.json  logs/$base/5_2_route.json \
+    flow_route_known.log   logs/$base/5_2_route.log \
+    flow_final.v           results/$base/6_final.v]
+
+lassign [report_only [work_folder run_known $run_files]] status figures
+check run_known_status     {$status == 0}
+check run_known_setup      {[near [dict get $figures setup_slack_ns] 0.1251 1e-9]}
+check run_known_hold       {[near [dict get $figures hold_slack_ns] 0.2992 1e-9]}
+check run_known_violations {[dict get $figures violations] == 11}
+
+set resized [lreplace $run_files end-1 end-1 flow_final_resized.v]
+lassign [report_only [work_folder run_resized $resized]] status figures
+check run_resized_fails {$status != 0 && ![dict exists $figures setup_slack_ns]}
+
+set no_log [lreplace $run_files 6 7]
+lassign [report_only [work_folder run_no_log $no_log]] status figures
+check run_no_log_fails {$status != 0 && ![dict exists $figures violations]}
+
+file delete -force $scratch
+
+# --------------------------------------------------------------------------
+# Summary
+# --------------------------------------------------------------------------
+
+puts "$passed passed, $failed failed, [llength $missed] listed misses"
+exit [expr {$failed > 0}]
