@@ -155,7 +155,9 @@ create_clock -name code_window -period 50.0 -waveform {24.6 24.7} \
     [get_pins {hi_latch/GATE lo_latch/GATE}]
 
 # q and done arrive after ph1e falls, within the comparator's 1.0 ns
-# decision and 0.3 ns latch.
+# decision and 0.3 ns latch. Paths from done end at the gate pins, where
+# the window clock starts. A done after the deadline leaves the latch
+# cleared, which gives D = 0, so done has no deadline of its own.
 set comparator_outputs [get_ports {q_hi done_hi q_lo done_lo}]
 set_input_delay -clock bench_period -min 22.2 $comparator_outputs
 set_input_delay -clock bench_period -max 23.5 $comparator_outputs
@@ -182,6 +184,8 @@ set_load 0.05 [all_outputs]
 # Liberty thresholds (50 %). The DAC selects follow ph2 through one gate
 # of the same depth once the code has settled, which the last check of
 # this section holds, so the order is checked on ph2 and ph2_b alone.
+# Nothing bounds the rise of phase 1 or the fall of comp_clk from above,
+# because tracking lasts 22 ns and the comparators reset for all of it.
 set ph1_fall {ph1e_driver/X ph1_driver/X}
 set ph1_rise {ph1e_b_driver/Y ph1_b_driver/Y}
 set ph2_rise {ph2_driver/X}
@@ -213,6 +217,10 @@ order_check fall $ph2_fall rise $ph1_rise
 # margin is 27.3 ns plus one period.
 set_data_check -fall_from [get_pins ph1e_driver/X] -fall_to [get_pins ph2_driver/X] -hold 77.3
 set_data_check -rise_from [get_pins ph1e_b_driver/Y] -rise_to [get_pins ph2_b_driver/Y] -hold 77.3
+
+# ph1_late, the last of the inputs that hold ph2 low, falls before
+# ph2_delayed rises, so the arcs cut above never set an edge of phase 2.
+set_data_check -rise_from [get_pins ph2_delay/X] -fall_to [get_pins ph1_late_delay/X] -setup 0.0
 
 # The comparators evaluate only once ph1e has fallen
 set_data_check -rise_from [get_pins comp_clk_driver/X] -fall_to [get_pins ph1e_driver/X] -setup 0.0
