@@ -26,8 +26,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 50000
 # Corners
 # --------------------------------------------------------------------------
 
-# Both corners enclose the supply and temperature range of the stage
-# (1.71 to 1.89 V, -10 to 85 C).
+# Both corners lie beyond the stage's supply range (1.71 to 1.89 V). The
+# slow view is the slower of the two at 1.60 V, and the fast view is the
+# coldest at 1.95 V.
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
