@@ -10,9 +10,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout picture stage test crossings datasheet clean
+.PHONY: all netlists logic flow layout picture stage test crossings datasheet clean
 
-all: netlists logic layout stage
+all: netlists logic flow layout stage
 
 netlists: $(NETLISTS)
 
@@ -36,6 +36,20 @@ logic: build/logic/mdac_logic.spice
 build/logic/mdac_logic.spice: rtl/mdac_logic.sv scripts/synth_logic.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -c scripts/synth_logic.tcl
+
+# --------------------------------------------------------------------------
+# Routed logic
+# --------------------------------------------------------------------------
+
+# The stock OpenROAD flow runs into build/flow, and its routed netlist and
+# SPEF become a kit-cell subcircuit for the transistor benches.
+FLOW_SOURCES := rtl/mdac_logic.sv $(wildcard flow/*.tcl flow/*.mk flow/*.sdc)
+
+flow: build/flow/mdac_logic_routed.spice build/flow/mdac_stage_routed.spice
+
+build/flow/mdac_logic_routed.spice: $(FLOW_SOURCES) build/logic/mdac_logic.spice
+	tclsh flow/run_flow.tcl build/flow
+	tclsh flow/routed_netlist.tcl build/flow build/logic/mdac_logic.spice $@
 
 # The stage with the routed logic in place of the mapped one, for the
 # routed bench
@@ -65,9 +79,11 @@ build/layout/ota.gds: layout/ota.tcl
 stage: netlists logic
 	signoff sim signoff/mdac.toml stage --corner tt
 
-test: netlists logic layout
+test: netlists logic flow layout
 	tclsh tests/run_tests.tcl
 	tclsh tests/routed_tests.tcl
+	tclsh tests/logic_tests.tcl
+	tclsh tests/flow_tests.tcl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # The committed picture doc/ota_layout.png is made by this target
