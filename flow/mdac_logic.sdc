@@ -62,7 +62,7 @@ set protected_names {
     ph2_late_delay ph1_delay_1 ph1_delay_2 ph1e_driver ph1e_b_driver
     ph1_driver ph1_b_driver ph2_delay ph2_hold_delay ph1_late_delay
     ph2_driver ph2_b_driver rst_driver rst_b_driver comp_clk_driver
-    hi_latch lo_latch dp_driver dp_b_driver dz_driver dz_b_driver
+    hi_latch lo_latch closed_latch dp_driver dp_b_driver dz_driver dz_b_driver
     dm_driver dm_b_driver d1_driver d0_driver
 }
 set protected_cells [get_cells $protected_names]
@@ -161,6 +161,11 @@ create_clock -name code_window -period 50.0 -waveform {24.6 24.7} \
 set comparator_outputs [get_ports {q_hi done_hi q_lo done_lo}]
 set_input_delay -clock bench_period -min 22.2 $comparator_outputs
 set_input_delay -clock bench_period -max 23.5 $comparator_outputs
+
+# closed_latch shuts the window from the bench ph2 rise until the clear.
+# It feeds the window gate ahead of the code_window clock, so its paths
+# are part of that clock's source and are not timed. It must set before
+# the bench ph2 falls, 24 ns after it rises, which a latch delay meets.
 
 # rst_n is a static mode input. It is held low for a period or more after
 # the bias settles and the benches count conversions from its release, so

@@ -125,6 +125,18 @@ set placed [regexp -all -inline -line {^\s*-\s+(\S+)\s+(\S+)} $components]
 if {[llength $placed] != 3 * $component_count} {
     fail "6_final.def lists [expr {[llength $placed] / 3}] of $component_count components"
 }
+# Signal pins of placed cells, from the DEF's NETS section. The routed
+# Verilog leaves out antenna diodes, which must load their nets.
+set def_nets ""
+regexp {\nNETS\s+\d+\s*;(.*?)\nEND NETS} $def -> def_nets
+set def_pins [dict create]
+foreach net_text [split $def_nets ";"] {
+    if {![regexp {^\s*-\s+(\S+)(.*)$} $net_text -> net_name body]} { continue }
+    foreach {match instance pin} [regexp -all -inline {\(\s*(\S+)\s+(\S+)\s*\)} $body] {
+        if {$instance ne "PIN"} { dict set def_pins [spice_name $instance]/$pin $net_name }
+    }
+}
+
 set in_verilog [dict create]
 foreach instance $instances {
     dict set in_verilog [lindex $instance 0] [lindex $instance 1]
@@ -145,12 +157,15 @@ foreach {match name cell_type} $placed {
         incr left_out
         continue
     }
+    set connections [dict create]
     foreach pin [dict get $pin_order $cell_type] {
-        if {![dict exists $supply_pins $pin]} {
-            fail "$name ($cell_type) has signal pins but is missing from the routed Verilog"
+        if {[dict exists $supply_pins $pin]} { continue }
+        if {![dict exists $def_pins $name/$pin]} {
+            fail "$name ($cell_type) is missing from the routed Verilog and its $pin from the DEF's nets"
         }
+        dict set connections $pin [dict get $def_pins $name/$pin]
     }
-    lappend instances [list $name $cell_type [dict create]]
+    lappend instances [list $name $cell_type $connections]
 }
 if {[llength $instances] + $left_out != $component_count} {
     fail "[llength $instances] cells and $left_out left out do not make $component_count components"

@@ -182,6 +182,13 @@ check routed_known_output_cap {"Cw_y y vss 0.003p" in $lines}
 lassign [routed routed_decap routed_small.v routed_small_decap.def routed_small.spef routed_small_mapped.spice] status lines
 check routed_decap_kept {$status == 0 && "XDECAP_0_9 vss vss vdd vdd sky130_fd_sc_hd__decap_3" in $lines}
 
+# An antenna diode is missing from the routed Verilog and takes its net
+# from the DEF; without a net there it must fail
+lassign [routed routed_diode routed_small.v routed_small_diode.def routed_small.spef routed_small_mapped.spice] status lines
+check routed_diode_kept {$status == 0 && "XANTENNA_1 a vss vss vdd vdd sky130_fd_sc_hd__diode_2" in $lines}
+lassign [routed routed_diode_unwired routed_small.v routed_small_diode_unwired.def routed_small.spef routed_small_mapped.spice] status lines
+check routed_diode_unwired_fails {$status != 0}
+
 lassign [routed routed_garbled routed_small.v routed_small.def routed_small_garbled.spef routed_small_mapped.spice] status lines
 check routed_garbled_fails {$status != 0}
 

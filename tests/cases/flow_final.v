@@ -16,6 +16,7 @@ module mdac_logic (ph1_in);
  sky130_fd_sc_hd__inv_4 rst_driver ();
  sky130_fd_sc_hd__buf_4 rst_b_driver ();
  sky130_fd_sc_hd__buf_4 comp_clk_driver ();
+ sky130_fd_sc_hd__dlrtp_1 closed_latch ();
  sky130_fd_sc_hd__dlrtp_1 hi_latch ();
  sky130_fd_sc_hd__dlrtp_1 lo_latch ();
  sky130_fd_sc_hd__buf_4 dp_driver ();
