@@ -126,8 +126,9 @@ set_false_path -rise_from [get_ports ph2_in] -through $ph1e_core_pin
 # OpenSTA breaks the loop through ph2_late on its own, before it reads
 # any constraint. On the netlists of this flow it cuts the ph2_late input
 # of the ph1e gate, and that arc then carries no delay. The rise of phase
-# 1 that ph2_late holds back is therefore not timed here, and the gap
-# from phase 2 off to phase 1 on is left to the phases testbench.
+# 1 that ph2_late holds back is therefore not timed here. The gap from
+# phase 2 off to phase 1 on is measured on transistors instead, by the
+# routed bench on this netlist at ss and ff (row routed_phase_gap).
 
 # ph2 follows the OR of ph2_delayed and ph2_held, so it rises with the
 # first and falls with the second. The other branch never sets the edge.
