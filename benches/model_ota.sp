@@ -1,0 +1,110 @@
+ota open-loop gain against output voltage, for the model
+* ==========================================================================
+* model_ota.sp        open-loop gain table of the ota
+* ==========================================================================
+
+.param vcm = 0.9
+
+* --------------------------------------------------------------------------
+* Supplies and bias
+* --------------------------------------------------------------------------
+
+Vdd    vdd      0        {vdd}
+Vss    vss      0        0
+Vcm    vcm      0        {vcm}
+
+xbias  vdd vss ibias vcmi bias
+
+* --------------------------------------------------------------------------
+* Amplifier in the amplify phase, loop open at DC
+* --------------------------------------------------------------------------
+
+Xdut vdd vss gp gn outp outn cmc cmbias ibias ota
+
+* The summing nodes reach vcmi through 1 Tohm, so at DC the ota gates sit
+* at vcmi plus the swept offset and the loop is open.
+Vofs   gp   snp   dc 0
+Vofn   gn   snn   dc 0
+Rsp    snp  vcmi  1e12
+Rsn    snn  vcmi  1e12
+
+XCfp   outp snn   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCfn   outn snp   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCsp   snp  vcm   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCsn   snn  vcm   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+
+* next-stage sampling copy
+XLp1   outp vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLp2   outp vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLn1   outn vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+XLn2   outn vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
+
+* cmfb sense capacitors, C1 across C2
+XC2p   outp cmc   sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+XC2n   outn cmc   sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+XC1p   outp cmc   sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
+XC1n   outn cmc   sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
+
+* The switched-capacitor CMFB has no DC path, so its converged relation is
+* applied through 1 Tohm.
+Ecm    cmx  0     vol='v(cmbias) + (v(outp) + v(outn))/2 - v(vcm)'
+Rcm    cmx  cmc   1e12
+
+.control
+save outp outn
+op
+
+* ------------------------------------------------------------------------
+* Sweeps out from zero offset, widened until the output passes +-0.6 V
+* ------------------------------------------------------------------------
+
+* Each side starts from the operating point, so no point begins at a rail.
+set finished = 0
+foreach width 20u 200u 2m
+  if $finished = 0
+    echo "gain_attempt $width"
+    let step = $width / 40
+    dc vofs 0 $width $&step
+    let vod = v(outp) - v(outn)
+    let gain = abs(deriv(vod))
+    let n = length(vod)
+    let k = 1
+    while k < n - 1
+      if abs(vod[k]) <= 0.7
+        let vk = vod[k]
+        let gk = gain[k]
+        echo "gain_point $&vk $&gk"
+      end
+      let k = k + 1
+    end
+    let vod_hi = vecmax(vod)
+    set vod_hi = $&vod_hi
+
+    let step = -1 * $width / 40
+    dc vofs 0 -$width $&step
+    let vod = v(outp) - v(outn)
+    let gain = abs(deriv(vod))
+    let n = length(vod)
+    let k = 1
+    while k < n - 1
+      if abs(vod[k]) <= 0.7
+        let vk = vod[k]
+        let gk = gain[k]
+        echo "gain_point $&vk $&gk"
+      end
+      let k = k + 1
+    end
+    let vod_lo = vecmin(vod)
+    let vod_hi = $vod_hi
+    print vod_lo vod_hi
+    if vod_hi > 0.6 and vod_lo < -0.6
+      set finished = 1
+    end
+  end
+end
+if $finished = 0
+  echo "ERROR: the output does not pass +-0.6 V within 2 mV of input offset"
+end
+.endc
+
+.end
