@@ -22,6 +22,9 @@ foreach path [list $header $netlist [file join $env(SPICE_USERINIT_DIR) .spicein
     if {![file readable $path]} { fail "cannot read $path" }
 }
 
+# Every tool runs in the run folder, so nothing lands in the project
+cd $dir
+
 # --------------------------------------------------------------------------
 # Inputs
 # --------------------------------------------------------------------------
@@ -144,16 +147,39 @@ set cs_cf [expr {($area(XCSP) / $area(XCFP) + $area(XCSN) / $area(XCFN)) / 2.0}]
 
 compose ota [read_text [file join $root benches model_ota.sp]]
 set text [spice ota]
+
+# Each wider sweep adds only the points beyond the reach of the finer ones,
+# because its coarser steps blur the gain where it is high.
 set gain_table {}
+set reach_lo 0.0
+set reach_hi 0.0
 foreach line [split $text "\n"] {
-    if {[regexp {^gain_attempt\s} $line]} { set gain_table {} }
-    if {[regexp {^gain_point\s} $line]} {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 3 || ![string is double -strict [lindex $words 1]] || ![string is double -strict [lindex $words 2]]} {
-            fail "ota.sp: garbled line: $line"
+    if {![regexp {^gain_attempt\s+(\S+)\s*$} $line -> width]} continue
+    set points {}
+    foreach side {pos neg} {
+        set rows [lrange [split [string trim [read_text [file join $dir gain_${width}_$side]]] "\n"] 1 end-1]
+        if {[llength $rows] < 10} { fail "ota.sp: gain_${width}_$side has [llength $rows] points" }
+        foreach row $rows {
+            set words [regexp -all -inline {\S+} $row]
+            if {[llength $words] != 4 || ![string is double -strict [lindex $words 1]] || ![string is double -strict [lindex $words 3]]} {
+                fail "ota.sp: garbled line in gain_${width}_$side: $row"
+            }
+            lappend points [list [lindex $words 1] [lindex $words 3]]
         }
-        lappend gain_table [lrange $words 1 2]
     }
+    set lo $reach_lo
+    set hi $reach_hi
+    foreach point $points {
+        lassign $point vod gain
+        if {abs($vod) > 0.7} continue
+        if {$vod < $reach_lo || $vod > $reach_hi || ($reach_lo == 0.0 && $reach_hi == 0.0)} {
+            lappend gain_table $point
+            if {$vod < $lo} { set lo $vod }
+            if {$vod > $hi} { set hi $vod }
+        }
+    }
+    set reach_lo $lo
+    set reach_hi $hi
 }
 set gain_table [lsort -real -index 0 -unique $gain_table]
 if {[llength $gain_table] < 10} { fail "ota.sp: only [llength $gain_table] gain points" }

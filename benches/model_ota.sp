@@ -59,41 +59,33 @@ op
 * ------------------------------------------------------------------------
 
 * Each side starts from the operating point, so no point begins at a rail.
+* Fine steps converge without gmin stepping, but a wide sweep in fine steps
+* takes minutes, so the wider sweeps use a quarter of the points.
+* wrdata writes each side's output and gain as gain_WIDTH_SIDE.data in the
+* run folder.
 set finished = 0
 foreach width 20u 200u 2m
   if $finished = 0
     echo "gain_attempt $width"
-    let step = $width / 40
+    let step = $width / 200
+    if step > 2e-7
+      let step = $width / 50
+    end
     dc vofs 0 $width $&step
     let vod = v(outp) - v(outn)
     let gain = abs(deriv(vod))
-    let n = length(vod)
-    let k = 1
-    while k < n - 1
-      if abs(vod[k]) <= 0.7
-        let vk = vod[k]
-        let gk = gain[k]
-        echo "gain_point $&vk $&gk"
-      end
-      let k = k + 1
-    end
+    wrdata gain_{$width}_pos vod gain
     let vod_hi = vecmax(vod)
     set vod_hi = $&vod_hi
 
-    let step = -1 * $width / 40
+    let step = -1 * $width / 200
+    if step < -2e-7
+      let step = -1 * $width / 50
+    end
     dc vofs 0 -$width $&step
     let vod = v(outp) - v(outn)
     let gain = abs(deriv(vod))
-    let n = length(vod)
-    let k = 1
-    while k < n - 1
-      if abs(vod[k]) <= 0.7
-        let vk = vod[k]
-        let gk = gain[k]
-        echo "gain_point $&vk $&gk"
-      end
-      let k = k + 1
-    end
+    wrdata gain_{$width}_neg vod gain
     let vod_lo = vecmin(vod)
     let vod_hi = $vod_hi
     print vod_lo vod_hi

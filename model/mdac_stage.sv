@@ -35,7 +35,7 @@ module mdac_stage_model #(
 );
 
     localparam real THRESHOLD = 0.125;
-    localparam int  MAX_POINTS = 512;
+    localparam int  MAX_POINTS = 4096;
 
     // ----------------------------------------------------------------------
     // Parameters, overridden by +mdac_params=FILE

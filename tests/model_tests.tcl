@@ -118,6 +118,46 @@ check model_sndr_length {[fails {model_figures::sndr [lrange $tone 0 999] 31 512
 check model_sndr_no_samples {[fails {model_figures::read_samples [file join $cases model_known.log]}]}
 
 # --------------------------------------------------------------------------
+# Stage model: equations, thresholds and its parameter file
+# --------------------------------------------------------------------------
+
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_tests_[pid]]
+file mkdir $work
+set vvp [file join $work model.vvp]
+set built [expr {![catch {exec iverilog -g2012 -o $vvp [file join $root model mdac_stage.sv] [file join $root model model_bench.sv]}]}]
+check model_builds {$built}
+
+# Runs the bench on the known inputs; returns {status conversions}
+proc model_run {parameters} {
+    set log [file join $::work run.log]
+    set status [catch {exec vvp -n $::vvp +mdac_params=[file join $::cases $parameters] \
+        +inputs=[file join $::cases model_inputs_known.txt] >& $log}]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {$status || [regexp {FATAL} $text]} { return [list 1 {}] }
+    return [list 0 [model_figures::read_conversions $log 1.8]]
+}
+
+# (1 + 1.02) vin - 1.02 D vref, times 1 / (1 + 1 / (1000 x 0.5)). The high
+# threshold sits at 175 mV, so 0.15 V gives D = 0.
+lassign [model_run model_params_known.txt] status known_model
+set expected {0.0958084 -0.2015968 0.3023952 -0.0958084}
+check model_known_status {$status == 0 && [llength $known_model] == 4}
+check model_known_codes {[lmap c $known_model {lindex $c 2}] eq {1 0 0 -1}}
+set worst 0.0
+foreach conversion $known_model value $expected {
+    set worst [expr {max($worst, abs([lindex $conversion 1] - $value))}]
+}
+check model_known_residues {$worst < 2e-7}
+
+foreach case {garbled missing unknown gain_order} {
+    check model_params_$case {[lindex [model_run model_params_$case.txt] 0] == 1}
+}
+check model_params_no_file {[lindex [model_run model_params_no_such.txt] 0] == 1}
+file delete -force $work
+
+# --------------------------------------------------------------------------
 # Result
 # --------------------------------------------------------------------------
 
