@@ -10,7 +10,7 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SPICE_USERINIT_DIR} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SPICE_USERINIT_DIR PDK_ROOT} {
     if {![info exists env($name)]} { fail "$name is not set" }
 }
 set root    [pwd]
@@ -90,7 +90,7 @@ proc spice {name} {
     set text [read_text $log]
     if {$status} { fail "ngspice failed on $name.sp, see $log" }
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|\merror:|timestep too small|singular matrix|no such vector|simulation interrupted|aborted} $line]} {
+        if {[regexp -nocase {^\s*error|\merror:|timestep too small|singular matrix|no such vector|simulation interrupted|aborted|\mmeas\w*\M.*(\mfail|out of interval)} $line]} {
             fail "$name.sp: $line"
         }
     }
@@ -115,7 +115,7 @@ proc held_pwl {name node values sign} {
     set previous 0.9
     foreach value $values {
         set level [expr {0.9 + $sign * $value / 2.0}]
-        append text "\n+ [format %.1fn $t] [format %.4f $previous] [format %.1fn [expr {$t + 0.5}]] [format %.6f $level]"
+        append text "\n+ [format %.1fn $t] [format %.6f $previous] [format %.1fn [expr {$t + 0.5}]] [format %.6f $level]"
         set previous $level
         set t [expr {$t + 50.0}]
     }

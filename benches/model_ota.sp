@@ -21,17 +21,16 @@ xbias  vdd vss ibias vcmi bias
 
 Xdut vdd vss gp gn outp outn cmc cmbias ibias ota
 
-* The summing nodes reach vcmi through 1 Tohm, so at DC the ota gates sit
-* at vcmi plus the swept offset and the loop is open.
-Vofs   gp   snp   dc 0
-Vofn   gn   snn   dc 0
-Rsp    snp  vcmi  1e12
-Rsn    snn  vcmi  1e12
+* At DC the summing nodes sit at vcmi, so the ota gates are tied to vcmi
+* plus the swept offset and the loop is open. Only DC sweeps are run, so
+* the 1 Tohm paths that the ota bench needs for its AC loops are left out.
+Vofs   gp   vcmi  dc 0
+Vofn   gn   vcmi  dc 0
 
-XCfp   outp snn   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCfn   outn snp   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCsp   snp  vcm   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCsn   snn  vcm   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCfp   outp gn    sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCfn   outn gp    sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCsp   gp   vcm   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCsn   gn   vcm   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 
 * next-stage sampling copy
 XLp1   outp vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1
@@ -45,10 +44,9 @@ XC2n   outn cmc   sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 XC1p   outp cmc   sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
 XC1n   outn cmc   sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1
 
-* The switched-capacitor CMFB has no DC path, so its converged relation is
-* applied through 1 Tohm.
-Ecm    cmx  0     vol='v(cmbias) + (v(outp) + v(outn))/2 - v(vcm)'
-Rcm    cmx  cmc   1e12
+* The switched-capacitor CMFB has no DC path, so its converged relation
+* drives the control node.
+Ecm    cmc  0     vol='v(cmbias) + (v(outp) + v(outn))/2 - v(vcm)'
 
 .control
 save outp outn
@@ -59,17 +57,17 @@ op
 * ------------------------------------------------------------------------
 
 * Each side starts from the operating point, so no point begins at a rail.
-* Fine steps converge without gmin stepping, but a wide sweep in fine steps
-* takes minutes, so the wider sweeps use a quarter of the points.
+* Many points of the extracted ota need gmin stepping, which costs about
+* 0.1 s each, so the wider sweeps use a quarter of the points.
 * wrdata writes each side's output and gain as gain_WIDTH_SIDE.data in the
 * run folder.
 set finished = 0
 foreach width 20u 200u 2m
   if $finished = 0
     echo "gain_attempt $width"
-    let step = $width / 200
+    let step = $width / 100
     if step > 2e-7
-      let step = $width / 50
+      let step = $width / 25
     end
     dc vofs 0 $width $&step
     let vod = v(outp) - v(outn)
@@ -78,9 +76,9 @@ foreach width 20u 200u 2m
     let vod_hi = vecmax(vod)
     set vod_hi = $&vod_hi
 
-    let step = -1 * $width / 200
+    let step = -1 * $width / 100
     if step < -2e-7
-      let step = -1 * $width / 50
+      let step = -1 * $width / 25
     end
     dc vofs 0 -$width $&step
     let vod = v(outp) - v(outn)
