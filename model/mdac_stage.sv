@@ -24,14 +24,14 @@ module mdac_stage_model #(
     parameter int  NOISE_SEED    = 1,
     parameter real STEP_NS       = 0.05      // settling update step
 ) (
-    input  real  vin,
-    input  logic ph1e,
-    input  logic ph2,
-    input  logic comp_clk,
-    input  logic dp, dz, dm,
-    output logic q_hi, done_hi,
-    output logic q_lo, done_lo,
-    output real  vres
+    input  real  vin,                 // vinp - vinn at the pins, V
+    input  logic ph1e,                // top-plate phase at the switch gates; its fall takes the sample
+    input  logic ph2,                 // amplify phase at the switch gates
+    input  logic comp_clk,            // comparator clock from mdac_logic; its rise starts a decision
+    input  logic dp, dz, dm,          // DAC selects from mdac_logic (D = +1, 0, -1)
+    output logic q_hi, done_hi,       // comparator for +125 mV, into mdac_logic
+    output logic q_lo, done_lo,       // comparator for -125 mV (its q is 1 when vin < -threshold)
+    output real  vres                 // voutp - voutn, V
 );
 
     localparam real THRESHOLD = 0.125;
@@ -51,7 +51,7 @@ module mdac_stage_model #(
     int  gain_points;
 
     task automatic read_parameters(input string path);
-        int    fd, count, seen_mask, required_mask, index;
+        int    fd, count, seen_mask, index;
         string name, rest;
         real   value, second;
         string names[15] = '{"cs_cf", "beta", "beta_gbw_mhz", "slew_v_per_ns", "vref",
@@ -60,9 +60,8 @@ module mdac_stage_model #(
 
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "mdac_stage_model: cannot open %s", path);
-        seen_mask     = 0;
-        required_mask = (1 << 16) - 1;
-        gain_points   = 0;
+        seen_mask   = 0;
+        gain_points = 0;
 
         while (1) begin
             count = $fscanf(fd, "%s", name);
