@@ -157,7 +157,12 @@ and the common-mode loop.
    * - P1 the phase spacing of the routed logic is never checked
      - major
      - stage run on the routed netlist with its wire loads
-     - not built yet: the logic's flow is not built
+     - routed bench (four conversions of the stage on the flow's netlist
+       with its SPEF wire capacitance) at ss and ff: ph1e ahead of ph1 by
+       0.77 and 0.48 ns, gap 1.08 and 0.58 ns, register closed 1.20 and
+       0.64 ns ahead of the first DAC select, 2.72 and 2.82 ns from the
+       sampling instant to the register's closing, no conversion error
+       (routed at ss and at ff, run on the design of this landing)
    * - P2 nothing makes the next stage sample before this stage's ph2
        switches open
      - major
@@ -174,9 +179,16 @@ and the common-mode loop.
        88.7 degrees at tt, ss and ff
    * - P4 the time when d1 and d0 are valid is not defined
      - major
-     - valid interval and capture edge to be stated, register cleared after
-       it
-     - not built yet: belongs to the logic's own bench
+     - d1 and d0 are valid from the rise of ph2 at the switch gates until
+       the register is cleared after ph1e rises in the next period, and
+       are captured on the fall of the bench ph2 (datasheet, section 4).
+       The window of the register stays shut from the bench ph2 rise until
+       the clear, so a late decision can't reload it in phase 2
+     - logic bench (Icarus, mapped logic with typical delays from the tt
+       Liberty): the code is checked at every capture edge and must not
+       move between its valid edge and the capture edge, over 451 periods
+       with comparator decisions in every order. Row logic_bench: 0
+       failures
 
 5 Review of the changed plan
 ============================
