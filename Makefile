@@ -84,6 +84,7 @@ test: netlists logic flow layout
 	tclsh tests/routed_tests.tcl
 	tclsh tests/logic_tests.tcl
 	tclsh tests/flow_tests.tcl
+	tclsh tests/model_tests.tcl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # The committed picture doc/ota_layout.png is made by this target
