@@ -130,7 +130,70 @@ are per side unless stated.
 4 Timing
 ========
 
-@@TIMING@@
+The stage runs from the bench's two phases, ph1 and ph2, 50 ns a period.
+The logic rebuilds ph1, ph1e and ph2 at the switch gates with their own
+non-overlap, so the bench phases need only be 3 ns apart. The table below
+places the events in a period. Bench edges are as driven. The other times
+come from the logic bench (Icarus, mapped logic, delays of the typical
+Liberty, 50 fF on each output) and are not transistor figures. The rows
+ph1e_lead, phase_gap and the routed rows of section 5 give the same
+intervals on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 22 32
+
+   * - Event
+     - Time in the period (ns)
+     - Margin in the logic bench
+   * - bench ph1 high, input tracked
+     - 0 to 22
+     -
+   * - ph1e falls at the top-plate switches, sample taken
+     - 22.44 to 22.49
+     -
+   * - comp_clk rises, comparators evaluate
+     - 22.75 to 22.80
+     -
+   * - ph1 falls at the bottom-plate switches
+     - 23.16 to 23.21
+     - 0.72 ns after ph1e (0.3 ns needed)
+   * - a decision made by this time is always loaded
+     - 24.7
+     -
+   * - bench ph2 rises, code register closes
+     - 25.0
+     - last code change 0.55 ns before ph2 rises at the switches
+   * - ph2 rises at the switch gates, DAC select on, d1 and d0 valid
+     - 26.05 to 26.10
+     - 2.85 ns after ph1 falls (0.5 ns needed)
+   * - bench ph2 falls, d1 and d0 captured, next stage samples
+     - 49.0
+     - 23.49 ns setup from the last code change
+   * - ph2 falls at the switch gates
+     - 50.38 to 50.43
+     -
+   * - ph1e rises in the next period
+     - 51.58 to 51.63
+     - 1.20 ns after ph2 falls (0.5 ns needed)
+   * - code register cleared, d1 d0 back to 01
+     - 51.90 to 51.99
+     - 2.88 ns hold after the capture edge
+
+d1 and d0 come from the register that drives the DAC decoder, so they always
+equal the code that the DAC used (10, 01 and 00 for D = +1, 0 and -1). They
+are valid from the rise of ph2 at the switch gates until the register is
+cleared after ph1e rises in the next period, and they must be captured on
+the fall of the bench ph2, the edge on which the next stage samples. The
+register loads each comparator's decision while its window is open, from
+the rise of comp_clk to the rise of the bench ph2, and the window then
+stays shut until the clear. A decision made by 24.7 ns is always loaded.
+One made after 25.3 ns never is and leaves D = 0, and between the two
+either result can occur. The 1.5-bit redundancy corrects both, because
+only an input within a few millivolts of a threshold decides that late.
+While rst_n is low the register is held clear, dz is selected in phase 2
+and the CMFB is reset. rst_n must stay low for at least one period after
+the supply and bias settle.
 
 5 Specification
 ===============
@@ -149,7 +212,17 @@ sampled kT/C is added to the amplifier's .noise in the amplify phase.
 
 .. include:: datasheet_table.rst
 
-@@SPECNOTES@@
+Some rows are not run at every corner, and one is missed. Power is stated
+at the typical corner only, as the specification states it. The 30-sample
+rows (gain_mismatch, threshold_high, threshold_low) run at tt only. The
+logic rows run once with no corner: the logic bench and reset test run in
+Icarus, and the flow times its own slow and fast corners. The routed rows
+run at ss and ff, where the routed logic is slowest and its edges fastest.
+gain_mismatch is missed. Analysis and three attempts show it out of reach
+in this architecture (doc/open_rows.rst, section 1). The crossing corners
+are run outside CI by ``make crossings`` (doc/crossings.rst), and three of
+their figures stay open in signoff/pending with their analysis in
+doc/open_rows.rst.
 
 6 Typical curves
 ================
@@ -182,12 +255,92 @@ shown below.
 7 Model
 =======
 
-@@MODEL@@
+The real-number model model/mdac_stage.sv (module mdac_stage_model) is the
+stage in SystemVerilog for Icarus. It has the stage's sampling and code
+ports, so the logic bench can run it beside the mapped logic. In phase 2 it
+settles towards
+
+::
+
+    Vres = [(1 + Cs/Cf) Vin - D (Cs/Cf) Vref] / (1 + 1 / (A(Vres) beta))
+           + c0 + c1 Vres + c2 Vres^2
+
+where A(Vres) is the open-loop gain at the output it settles to, read from
+a table, and the last three terms are the charge injection and the next
+stage's kick. The output slews at the measured rate until its error falls
+to the slew rate times tau, and then settles with the single pole of
+tau = 1 / (2 pi beta GBW). Each comparator decides t0 + tau_c ln(v1 /
+|overdrive|) after comp_clk rises, so an input at a threshold decides late
+and one exactly at it never does. The sample carries a fixed-seed noise
+draw. Vref is the reference as seen at the pins.
+
+The model bench (``signoff sim signoff/mdac.toml model``) takes every
+parameter from block runs that it makes itself at the same corner, through
+the netlists that signoff gives it. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Block run
+   * - Cs/Cf
+     - the array's capacitors in the netlist
+   * - A(Vres)
+     - DC sweeps of the open-loop ota over the output swing, extracted ota
+   * - beta GBW, slew rate, noise
+     - amplify-phase runs of the ota with the real capacitors and load
+   * - offsets, t0
+     - the comparator bench's threshold search and its 2 mV decision time
+   * - c0, c1, c2, Vref at the pins
+     - the stage with its comparators replaced by code stand-ins, four
+       inputs other than the eight of the agreement
+
+The bench then runs the whole stage on transistors for 8 conversions whose
+residues span -0.5 to +0.5 V, runs the model on the same inputs, and takes
+both residue errors exactly as the stage bench does. model_agreement is
+the largest difference of the two, and model_residue the model's own
+residue error. The converter model puts an ideal 9-bit back end behind the
+stage model (output code D 256 + round(512 Vres)) and converts a coherent
+sine of 0.49 V amplitude, 101 cycles in 1024 points, with the comparator
+offsets and the noise of the same run.
+
+Three effects are not in the model. The booster doublet is left out, so
+settling is single-pole. The transistor stage's residue depends slightly
+on the previous conversion's residue at ss (about 1 mV per volt), which
+the model has no memory for, and this sets most of the agreement at ss.
+The regeneration constant tau_c is a nominal 0.05 ns, with only t0 fitted.
 
 8 Logic
 =======
 
-@@LOGIC@@
+The logic rtl/mdac_logic.sv is mapped to sky130_fd_sc_hd cells by Yosys
+(scripts/synth_logic.tcl) for the transistor benches, and placed and routed
+by the kit's stock OpenROAD flow (flow/, ``make flow``) for the routed
+bench and the slack rows. Its register and select timing is given in
+section 4.
+
+The self-checking logic bench (benches/logic_tb.sv) runs the mapped logic
+in Icarus, with delays of the typical Liberty written into SDF by OpenSTA,
+around the real-number model. It drives ph1, ph2 and rst_n through 451
+periods with comparator decisions in every order: high first, low first,
+together, one or both late past the deadline, and never. It checks the
+order of the phases at the outputs, break-before-make and no select change
+inside phase 2, D = 0 for an undecided comparator, and d1 and d0 against
+the model's code at the capture edge. The reset test (benches/logic_reset.sv)
+checks every output of the mapped logic for X or Z at every 0.25 ns after
+rst_n, over 24 periods.
+
+The flow script flow/run_flow.tcl runs the stock flow with the slow and
+fast corners (CORNERS = slow fast) and a 5% derate. The constraints time
+the bench phases as inputs of a 50 ns virtual clock, the comparator
+outputs within the window after ph1e falls, the code register against its
+24.7 ns deadline, and the phase order as data checks between the driver
+pins. The delay cells and drivers are protected from resizing and
+buffering. One interval can't be timed by OpenSTA, because it cuts the
+loop between the phase drivers at the ph2_late input of the ph1e gate:
+the gap from phase 2 off to phase 1 on. The routed bench measures it on
+transistors instead (row routed_phase_gap).
 
 9 Layout and schematics
 =======================
@@ -211,4 +364,39 @@ xschem by ``make datasheet``, are shown below.
 10 Verification
 ===============
 
-@@VERIFICATION@@
+CI runs .ci/run on every landing. It builds the netlists, the mapped and
+the routed logic and the drawn core from source, runs the project's tests
+of its own measurements (tests/), and then ``signoff run`` on
+signoff/mdac.toml and signoff/ota.toml. signoff holds each row to the
+locked limits, runs the faults below on copies of the project, and
+prints its verdict last. Only SIGNOFF PASS is signed off. The stage ends
+SIGNOFF OPEN, because gain_mismatch stays open.
+
+Each planted fault is a patch that a designer could have made, and each
+must turn a passing row into a failing one. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - tests/faults/cmfb_reset.patch
+     - the gates of the control-node reset switch tied off
+     - output_cm_reset (gain bench)
+   * - tests/faults/booster_reference.patch
+     - the resistor that sets the PMOS boosters' reference drawn 71 um long
+       instead of 28.5 um
+     - model_residue (model bench)
+   * - tests/faults/logic_select_gate.patch
+     - the DAC decoder gated by the bench ph2 instead of the rebuilt ph2
+     - logic_bench (logic bench)
+   * - tests/faults/layout_shared_gate_track.patch
+     - the boosted cascode gates gna and gnb drawn on one shared track,
+       which shorts them
+     - LVS of signoff/ota.toml
+
+The design review (doc/design_review.rst) lists each fault found in the
+plan with the run that covers it, and doc/failures.rst keeps each design
+failure met on the way with its cause and fix.
