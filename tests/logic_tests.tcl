@@ -3,23 +3,7 @@
 # logic_tests.tcl        tests of the logic bench's figures
 # ==========================================================================
 
-set root  [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-set known_misses [file join $root tests known_misses]
-
-set passed 0
-set failed 0
-set missed {}
-
-# Cases listed in tests/known_misses fail without failing the run
-set listed {}
-if {[file exists $known_misses]} {
-    set channel [open $known_misses]
-    foreach line [split [read $channel] "\n"] {
-        if {[regexp {^\s*(\w+)} $line -> name]} { lappend listed $name }
-    }
-    close $channel
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 proc logic {bench reset {netlist logic_outputs.v}} {
     set paths {}
@@ -30,19 +14,6 @@ proc logic {bench reset {netlist logic_outputs.v}} {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
     }
     return [list $status $figures]
-}
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "ok    $name"
-    } elseif {$name in $::listed} {
-        lappend ::missed $name
-        puts "miss  $name (listed)"
-    } else {
-        incr ::failed
-        puts "FAIL  $name"
-    }
 }
 
 proc figure {figures name} {
@@ -168,6 +139,4 @@ check rejects_run_in_absent_folder {$status != 0 && ![regexp -line {^failures = 
 unset env(SIGNOFF_DIR)
 array set env $saved
 
-if {[llength $missed]} { puts "listed misses: [join $missed {, }]" }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -3,43 +3,9 @@
 # model_tests.tcl        tests of the model bench's own figures
 # ==========================================================================
 
-set root  [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-set known_misses [file join $root tests known_misses]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 source [file join $root benches model_figures.tcl]
-
-set passed 0
-set failed 0
-set missed {}
-
-# Cases listed in tests/known_misses fail without failing the run
-set listed {}
-if {[file exists $known_misses]} {
-    set channel [open $known_misses]
-    foreach line [split [read $channel] "\n"] {
-        if {[regexp {^\s*(\w+)} $line -> name]} { lappend listed $name }
-    }
-    close $channel
-}
-
-proc check {name condition} {
-    if {[catch {uplevel 1 [list expr $condition]} result]} { set result 0 }
-    if {$result} {
-        incr ::passed
-        puts "ok    $name"
-    } elseif {$name in $::listed} {
-        lappend ::missed $name
-        puts "miss  $name (listed)"
-    } else {
-        incr ::failed
-        puts "FAIL  $name"
-    }
-}
-
-proc near {value expected tolerance} {
-    return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
-}
 
 proc conversions {log} {
     return [model_figures::read_conversions [file join $::cases $log] 1.8]
@@ -161,5 +127,4 @@ file delete -force $work
 # Result
 # --------------------------------------------------------------------------
 
-puts "$passed passed, $failed failed, [llength $missed] listed misses"
-exit [expr {$failed > 0}]
+finish

@@ -3,40 +3,9 @@
 # routed_tests.tcl        tests of the routed bench's timing measures
 # ==========================================================================
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set known_misses [file join $root tests known_misses]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] routed_tests_[pid]]
 file mkdir $work
-
-set passed 0
-set failed 0
-set missed {}
-
-set listed {}
-if {[file exists $known_misses]} {
-    set channel [open $known_misses]
-    foreach line [split [read $channel] "\n"] {
-        if {[regexp {^\s*(\w+)} $line -> name]} { lappend listed $name }
-    }
-    close $channel
-}
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "ok    $name"
-    } elseif {$name in $::listed} {
-        lappend ::missed $name
-        puts "miss  $name (listed)"
-    } else {
-        incr ::failed
-        puts "FAIL  $name"
-    }
-}
-
-proc near {value expected tolerance} {
-    return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
-}
 
 # --------------------------------------------------------------------------
 # Synthetic switch-gate waveforms
@@ -131,6 +100,4 @@ lassign [measure missing_ph2 [deck [list $first $second] 1]] errors figures
 check routed_rejects_missing_edge {$errors > 0}
 
 file delete -force $work
-if {[llength $missed]} { puts "listed misses: [join $missed {, }]" }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -3,23 +3,7 @@
 # run_tests.tcl        tests of the project's own measurement scripts
 # ==========================================================================
 
-set root  [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-set known_misses [file join $root tests known_misses]
-
-set passed 0
-set failed 0
-set missed {}
-
-# Cases listed in tests/known_misses fail without failing the run
-set listed {}
-if {[file exists $known_misses]} {
-    set channel [open $known_misses]
-    foreach line [split [read $channel] "\n"] {
-        if {[regexp {^\s*(\w+)} $line -> name]} { lappend listed $name }
-    }
-    close $channel
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 proc residue {log args} {
     set status [catch {exec tclsh [file join $::root benches residue.tcl] {*}$args [file join $::cases $log] 2>@1} output]
@@ -39,23 +23,6 @@ proc reversed {log} {
     puts $target [join $lines "\n"]
     close $target
     return $path
-}
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "ok    $name"
-    } elseif {$name in $::listed} {
-        lappend ::missed $name
-        puts "miss  $name (listed)"
-    } else {
-        incr ::failed
-        puts "FAIL  $name"
-    }
-}
-
-proc near {value expected tolerance} {
-    return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
 }
 
 # --------------------------------------------------------------------------
@@ -125,6 +92,4 @@ foreach judge {none ""} {
     check "rejects_judge_[expr {$judge eq "" ? "missing" : $judge}]" {$status != 0 && ![dict exists $figures errors]}
 }
 
-if {[llength $missed]} { puts "listed misses: [join $missed {, }]" }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -1,0 +1,46 @@
+# ==========================================================================
+# harness.tcl        checks, tolerances and the summary of each test file
+# ==========================================================================
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+
+set passed 0
+set failed 0
+set missed {}
+
+# Cases listed in tests/known_misses fail without failing the run
+set listed {}
+set known_misses [file join $root tests known_misses]
+if {[file exists $known_misses]} {
+    set channel [open $known_misses]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^\s*(\w+)} $line -> name]} { lappend listed $name }
+    }
+    close $channel
+}
+
+# A condition that raises an error counts as failed
+proc check {name condition} {
+    if {[catch {uplevel 1 [list expr $condition]} result]} { set result 0 }
+    if {$result} {
+        incr ::passed
+        puts "ok    $name"
+    } elseif {$name in $::listed} {
+        lappend ::missed $name
+        puts "miss  $name (listed)"
+    } else {
+        incr ::failed
+        puts "FAIL  $name"
+    }
+}
+
+proc near {value expected tolerance} {
+    return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
+}
+
+proc finish {} {
+    if {[llength $::missed]} { puts "listed misses: [join $::missed {, }]" }
+    puts "$::passed passed, $::failed failed"
+    exit [expr {$::failed > 0}]
+}
