@@ -79,13 +79,22 @@ build/layout/ota.gds: layout/ota.tcl
 stage: netlists logic
 	signoff sim signoff/mdac.toml stage --corner tt
 
+# The configurations run side by side, each into its own log, which is
+# printed when both have ended: the drawn ota's run is short and the
+# stage's fault runs leave cores idle.
 test: netlists logic flow layout
 	tclsh tests/run_tests.tcl
 	tclsh tests/routed_tests.tcl
 	tclsh tests/logic_tests.tcl
 	tclsh tests/flow_tests.tcl
 	tclsh tests/model_tests.tcl
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; jobs=""; \
+	for config in $(CONFIGS); do \
+	    log=build/$$(basename $$config .toml).signoff.log; \
+	    signoff run $$config > $$log 2>&1 & jobs="$$jobs $$!:$$log"; \
+	done; \
+	for job in $$jobs; do wait $${job%%:*} || status=1; cat $${job#*:}; done; \
+	exit $$status
 
 # The committed picture doc/ota_layout.png is made by this target
 picture: layout

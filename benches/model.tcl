@@ -374,7 +374,7 @@ foreach measured $array_run predicted $calibration {
         lset vector $i [expr {[lindex $vector $i] + [lindex $basis $i] * $residual}]
     }
 }
-set injection [model_figures::solve3 $matrix $vector]
+set injection [solve3 $matrix $vector]
 if {$injection eq ""} { fail "array run: injection fit is singular" }
 
 # --------------------------------------------------------------------------

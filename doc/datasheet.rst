@@ -269,9 +269,9 @@ where A(Vres) is the open-loop gain at the output it settles to, read from
 a table, and the last three terms are the charge injection and the next
 stage's kick. The output slews at the measured rate until its error falls
 to the slew rate times tau, and then settles with the single pole of
-tau = 1 / (2 pi beta GBW). Each comparator decides t0 + tau_c ln(v1 /
-|overdrive|) after comp_clk rises, so an input at a threshold decides late
-and one exactly at it never does. The sample carries a fixed-seed noise
+tau = 1 / (2 pi beta GBW). Each comparator decides
+``t0 + tau_c ln(v1 / abs(overdrive))`` after comp_clk rises, so an input
+near a threshold decides late and one exactly at it never does. The sample carries a fixed-seed noise
 draw. Vref is the reference as seen at the pins.
 
 The model bench (``signoff sim signoff/mdac.toml model``) takes every

@@ -12,7 +12,9 @@ its failing case, its severity, the fix and the run that covers it. Runs are
 named as ``signoff sim signoff/mdac.toml BENCH --corner C`` (shortened to
 BENCH at C) or as the whole ``signoff run`` of a configuration. Unless a
 line says otherwise, the amplifier in a stage, gain, threshold, ota or noise
-run is the extracted drawn core and every other block is schematic.
+run is the extracted drawn core and every other block is schematic. "Whole
+mdac run" is the signoff run of both configurations on commit a589469,
+which the datasheet's table also gives.
 
 2 Review of the plan
 ====================
@@ -40,20 +42,26 @@ The first review found seven major faults and three minor ones.
      - rst_n resets C1, C2, the control node and the outputs; vcmi from a
        buffer that settles before the first counted conversion
      - rows output_cm (stage) and output_cm_reset (gain, four conversions)
-       at 10 mV: 4.9, 8.2 and 6.6 mV (stage) and 3.7, 7.7 and 3.9 mV (gain)
+       at 10 mV: 5.0, 8.2 and 6.8 mV (stage) and 3.8, 7.7 and 4.0 mV (gain)
        at tt, ss and ff
    * - R3 ladder current drops the DAC reference
      - major
      - ladder on its own pins vrefp_lad and vrefn_lad
      - row code_step (stage): step of the residue error between code
        regions after the gain term is fitted, at most 0.02% of span. It is
-       0.0042, 0.0154 and 0.0029% at tt, ss and ff (whole mdac run). The
+       0.0040, 0.0144 and 0.0033% at tt, ss and ff (whole mdac run). The
        earlier 0.0216% at ff came from a 16 um equalising switch, now
        removed
    * - R4 model leaves out 0.08% of the budget
      - major
-     - model takes gain, injection and reference from block runs
-     - not run: the model is not built yet
+     - model takes gain against output voltage, injection and the
+       next stage's kick, and the reference at the pins from block runs
+       at the same corner; the booster doublet is not modelled
+     - row model_agreement (model bench, 8 conversions with residues from
+       -0.5 to +0.5 V), at most 0.05% of span: 0.0042, 0.0456 and 0.0044%
+       at tt, ss and ff. At ss the transistor residue depends on the
+       previous conversion's residue by about 1 mV per volt, which the
+       model has no term for
    * - R5 comparator-to-DAC path misses its window
      - major
      - ph1 falls at 22 ns, code register with a deadline, break-before-make
@@ -62,9 +70,9 @@ The first review found seven major faults and three minor ones.
        ff; threshold bench (inputs at each threshold plus 0, 0.1, 1, 10 and
        30 mV, judged against the code that the DAC used) rows
        threshold_edge_function and threshold_edge_residue at ss and ff.
-       ph1e ahead of ph1 by 0.54, 0.73 and 0.45 ns and gap 0.86, 1.24 and 0.66 ns at tt,
-       ss and ff, no code error; no threshold-edge error, residue 0.115 and
-       0.029% of span at ss and ff
+       ph1e ahead of ph1 by 0.54, 0.73 and 0.44 ns and gap 0.86, 1.24 and 0.65 ns at tt,
+       ss and ff, no code error; no threshold-edge error, residue 0.073 and
+       0.027% of span at ss and ff
    * - R6 phase margin is worst at ff and at passive crossings
      - major
      - margins budgeted at ff and at ss with res and cap low
@@ -77,8 +85,11 @@ The first review found seven major faults and three minor ones.
    * - CPU estimate 85 against 78 minutes
      - minor
      - bench table recounted
-     - CI's whole run, both configurations, takes about 16 minutes on 8
-       cores; the three stage runs and the 30 gain samples take most of it
+     - the whole ``signoff run signoff/mdac.toml`` took 22.4 minutes on 8
+       cores (14.0 for the rows, 8.4 for the three planted faults), and
+       signoff/ota.toml 1.9 minutes; the three stage runs and the 30 gain
+       samples take most of the rows' time, and the booster-reference fault
+       most of the faults' time
    * - PMOS booster output range at ss, -10 C
      - minor
      - ota bench prints each booster output against its range
@@ -121,7 +132,10 @@ amplifier and adds the model and logic.
    * - L4 booster-reference fault cannot fail the model's agreement
      - major
      - model prints its own residue error, held by a project row
-     - not run: the model is not built yet
+     - row model_residue (model bench), at most 0.2% of span: 0.040, 0.119
+       and 0.073% at tt, ss and ff; the faults check of the whole mdac run
+       catches tests/faults/booster_reference.patch on it, with 0.32 to
+       0.43% at the three corners
    * - L5 layout could fall between two pieces of work
      - major
      - the drawn core is finished before the model work
@@ -134,7 +148,12 @@ amplifier and adds the model and logic.
    * - New measurements need short tests
      - minor
      - known answer, both orders, garbled input
-     - tests/run_tests.tcl covers the code step and the DAC-code judge
+     - tests/run_tests.tcl (residue, code step, DAC-code judge),
+       tests/model_tests.tcl (agreement, model residue, SNDR),
+       tests/flow_tests.tcl (slack of both corners, violations, routed
+       netlist), tests/logic_tests.tcl (logic bench and reset figures) and
+       tests/routed_tests.tcl (routed lead, gaps and deadline on synthetic
+       waveforms), all run by ``make test``
    * - Threshold-edge runs need the DAC's code
      - minor
      - residue judged against the code that the DAC used
@@ -162,7 +181,7 @@ and the common-mode loop.
        0.77 and 0.48 ns, gap 1.08 and 0.58 ns, register closed 1.20 and
        0.64 ns ahead of the first DAC select, 2.72 and 2.82 ns from the
        sampling instant to the register's closing, no conversion error
-       (routed at ss and at ff, run on the design of this landing)
+       (whole mdac run)
    * - P2 nothing makes the next stage sample before this stage's ph2
        switches open
      - major

@@ -13,8 +13,14 @@ every run.
 ===============
 
 Limit: interstage gain error within -0.1% to +0.1% as mean and 3 sigma over
-30 samples at tt. Best figure: -0.162% to -0.025% (mean -0.094%, 3 sigma
-0.069%), whole ``signoff run signoff/mdac.toml`` of this landing.
+30 samples at tt. Figure: -0.183% to -0.009% (mean -0.096%, 3 sigma
+0.087%), whole ``signoff run signoff/mdac.toml`` of this landing. The same
+design gave -0.162% to -0.025% in the run before, made on another machine
+image. The comparator rows moved too, and the comparator bench of the
+earlier commit, rerun here with 30 samples, gives the new comparator band
+exactly (-25.0 to 24.9 mV), so the drawn samples differ between the two
+images while the comparator does not. The gain bench of the earlier commit
+was not rerun.
 
 Analysis
 --------

@@ -379,13 +379,19 @@ plot '$noise_tt' using 1:2 with lines lw 2 title 'tt, 85 C', \\
 
 # Converter model's output spectrum at tt
 set spectrum [need_file [file join [run_folder model tt] spectrum.txt]]
+set sndr ""
+foreach entry [dict get $values mdac/converter_sndr] {
+    if {[lindex $entry 0] eq "tt"} { set sndr [number [lindex $entry 1]] }
+}
+if {$sndr eq ""} { fail "no converter_sndr at tt" }
 gnuplot "$terminal
+set title 'converter model at tt, 1024 points, SNDR $sndr dB'
 set output '[file join $doc converter_spectrum.png]'
 set grid
 set xlabel 'frequency (bin)'
 set ylabel 'power (dBFS)'
 set yrange \[-140:5\]
-plot '$spectrum' using 1:2 with impulses lw 1 lc rgb '#0055aa' notitle
+plot '$spectrum' using 1:2 with lines lw 1 lc rgb '#0055aa' notitle
 "
 
 puts "datasheet.tcl: wrote doc/datasheet_table.rst, the README table and four plots from the $run"
