@@ -89,7 +89,9 @@ The first review found seven major faults and three minor ones.
        cores (14.0 for the rows, 8.4 for the three planted faults), and
        signoff/ota.toml 1.9 minutes; the three stage runs and the 30 gain
        samples take most of the rows' time, and the booster-reference fault
-       most of the faults' time
+       most of the faults' time. The model bench has since run its eight
+       stage conversions beside its block runs, which took one model run
+       at ss from 4.5 to 2.3 minutes with the same figures
    * - PMOS booster output range at ss, -10 C
      - minor
      - ota bench prints each booster output against its range
