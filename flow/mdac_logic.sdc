@@ -53,11 +53,11 @@ set ph1e_core_pin [get_pins -of_objects $ph1e_core_net -filter "direction == out
 # Protected cells
 # --------------------------------------------------------------------------
 
-# The kit cells named in the RTL set the lead and the gaps. They keep
-# their size, and no buffer goes onto the nets that they drive. Their
-# input nets stay open to repair, so that a weak gate in front of them
-# can be sized up. OpenROAD keeps the mark in its database; a plain STA
-# run has no such command and skips it.
+# The kit cells named in the RTL set the ph1e-to-ph1 interval and the
+# gaps between phases. They keep their size, and no buffer goes onto the
+# nets that they drive. Their input nets stay open to repair, so that a
+# weak gate in front of them can be sized up. OpenROAD keeps the mark in
+# its database; a plain STA run has no such command and skips it.
 set protected_names {
     ph2_late_delay ph1_delay_1 ph1_delay_2 ph1e_driver ph1e_b_driver
     ph1_driver ph1_b_driver ph2_delay ph2_hold_delay ph1_late_delay
@@ -197,7 +197,7 @@ set ph1_rise {ph1e_b_driver/Y ph1_b_driver/Y}
 set ph2_rise {ph2_driver/X}
 set ph2_fall {ph2_b_driver/Y}
 
-# ph1e leads ph1 at both gates of each switch
+# ph1e turns off ahead of ph1 at both gates of each switch
 set_data_check -fall_from [get_pins ph1_driver/X] -fall_to [get_pins ph1e_driver/X] -setup 0.3
 set_data_check -rise_from [get_pins ph1_b_driver/Y] -rise_to [get_pins ph1e_b_driver/Y] -setup 0.3
 

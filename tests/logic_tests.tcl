@@ -84,7 +84,8 @@ set periods [figure $figures periods]
 lassign [double LEAD_NS=0.2] status figures
 check double_short_lead {$status == 0 && [figure $figures ph1e_lead_ns] eq "0.200" && [figure $figures failures] == $periods}
 
-# ph1 falling ahead of ph1e is a swapped edge, never a lead
+# ph1 falling ahead of ph1e is a swapped edge and gives no ph1e-to-ph1
+# interval
 lassign [double LEAD_NS=-0.3] status figures
 check double_swapped_lead {$status == 0 && [figure $figures failures] >= $periods && [figure $figures ph1e_lead_ns] eq ""}
 

@@ -23,19 +23,20 @@ proc pwl {name level edges} {
     return "v$name $name 0 pwl([join $points { }])"
 }
 
-# Each period is {lead gap_rise gap_fall late_lo margin}, in ns. The
-# measures should give the lead, both gaps, the close of the later latch
-# gate, the select margin after it, and a window of 2.8 ns plus late_lo.
+# Each period is {ph1e_to_ph1 gap_rise gap_fall late_lo margin}, in ns.
+# The measures should give the ph1e-to-ph1 interval, both gaps, the close
+# of the later latch gate, the select margin after it, and a window of
+# 2.8 ns plus late_lo.
 proc deck {periods {drop_ph2_rise -1}} {
     set edges {ph1e {} ph1 {} ph2 {} load_hi {} load_lo {} selects {}}
     set k 0
     foreach period $periods {
-        lassign $period lead gap_rise gap_fall late margin
+        lassign $period ph1e_to_ph1 gap_rise gap_fall late margin
         set start [expr {100.0 + 50.0 * $k}]
         dict lappend edges ph1e [expr {$start + 22.2}] 0 [expr {$start + 49.08 + $gap_fall}] 1.8
-        dict lappend edges ph1 [expr {$start + 22.2 + $lead}] 0 [expr {$start + 51.0}] 1.8
+        dict lappend edges ph1 [expr {$start + 22.2 + $ph1e_to_ph1}] 0 [expr {$start + 51.0}] 1.8
         if {$k != $drop_ph2_rise} {
-            dict lappend edges ph2 [expr {$start + 22.28 + $lead + $gap_rise}] 1.8 [expr {$start + 49.0}] 0
+            dict lappend edges ph2 [expr {$start + 22.28 + $ph1e_to_ph1 + $gap_rise}] 1.8 [expr {$start + 49.0}] 0
         }
         dict lappend edges load_hi [expr {$start + 23.0}] 1.8 [expr {$start + 25.0}] 0
         dict lappend edges load_lo [expr {$start + 23.0}] 1.8 [expr {$start + 25.0 + $late}] 0
