@@ -51,6 +51,8 @@ while k < nconv
   meas tran b0 find v(d0) at=$&tr
   let cm = (vop + von) / 2 - 0.9
   echo "conv $&k $&vin $&vres $&b1 $&b0 $&cm"
+  let vout = vop - von
+  echo "own $&k $&vout"
 
   let ph2_off = -1
   let top_off = -1

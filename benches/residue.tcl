@@ -58,7 +58,16 @@ if {[llength $arguments] > 1} { fail "usage: residue.tcl ?-judge ideal|dac? ?log
 set log [expr {[llength $arguments] ? [lindex $arguments 0] : [file join [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}] run.log]}]
 if {[catch {open $log} channel]} { fail "cannot read $log" }
 set conversions {}
+set outputs {}
 foreach line [split [read $channel] "\n"] {
+    if {[regexp {^\s*own\s} $line]} {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3 || ![string is integer -strict [lindex $words 1]] || ![string is double -strict [lindex $words 2]]} {
+            fail "garbled line: $line"
+        }
+        lappend outputs [lindex $words 2]
+        continue
+    }
     if {![regexp {^\s*conv\s} $line]} continue
     set words [regexp -all -inline {\S+} $line]
     if {[llength $words] != 7} { fail "garbled line: $line" }
@@ -70,6 +79,11 @@ foreach line [split [read $channel] "\n"] {
 }
 close $channel
 if {[llength $conversions] == 0} { fail "no conversion in $log" }
+
+# The stage's own output at the end of phase 2, beside the held residue
+if {[llength $outputs] && [llength $outputs] != [llength $conversions]} {
+    fail "[llength $outputs] own outputs for [llength $conversions] conversions"
+}
 
 # --------------------------------------------------------------------------
 # Residue error, offset removed
@@ -104,18 +118,9 @@ foreach error $errors_v bad $wrong {
 # Interstage gain from the conversions that used D = 0
 # --------------------------------------------------------------------------
 
-set xs {}
-set ys {}
-foreach conversion $conversions code $codes {
-    lassign $conversion vin vres
-    if {$code == 0} {
-        lappend xs $vin
-        lappend ys $vres
-    }
-}
-set gain_line ""
-if {[llength $xs] >= 2} {
+proc gain_error_pct {xs ys} {
     set n [llength $xs]
+    if {$n < 2} { return "" }
     set mean_x [expr {[tcl::mathop::+ {*}$xs] / $n}]
     set mean_y [expr {[tcl::mathop::+ {*}$ys] / $n}]
     set sxy 0.0
@@ -124,8 +129,27 @@ if {[llength $xs] >= 2} {
         set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
         set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
     }
-    if {$sxx > 0} {
-        set gain_line "gain_error_pct = [format %.6f [expr {($sxy / $sxx / 2.0 - 1.0) * 100.0}]]"
+    if {$sxx <= 0} { return "" }
+    return [format %.6f [expr {($sxy / $sxx / 2.0 - 1.0) * 100.0}]]
+}
+
+set xs {}
+set ys {}
+set own_ys {}
+foreach conversion $conversions code $codes output $outputs {
+    lassign $conversion vin vres
+    if {$code == 0} {
+        lappend xs $vin
+        lappend ys $vres
+        lappend own_ys $output
+    }
+}
+set gain_line ""
+set gain [gain_error_pct $xs $ys]
+if {$gain ne ""} {
+    set gain_line "gain_error_pct = $gain"
+    if {[llength $outputs]} {
+        append gain_line "\nown_gain_error_pct = [gain_error_pct $xs $own_ys]"
     }
 }
 

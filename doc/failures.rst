@@ -163,3 +163,23 @@ Register window opened again at the end of phase 2
    DAC switches. The Icarus bench found it in 86 of 451 periods. A third
    dlrtp_1 latch (closed_latch) is now set by the bench ph2 and cleared
    with the register, and it keeps the window shut until the clear.
+
+Bootstrap bottom plate pulled below ground
+   In the first cut of the bootstrapped top-plate switch (branch
+   bootstrap), the capacitor's bottom plate floats for a moment when the
+   switch turns on: its clear transistor is already off and the transistor
+   to vcm is not yet on, while the boosted plate shares its charge with the
+   gate node and falls by about 0.45 V. The bottom plate and the gate of
+   the pass pfet then went to -0.45 V at ss, and the devices that drive
+   that gate saw 2.15 V against 1.98 V. The gate node was also about 40 fF,
+   half the bootstrap capacitor, so the gate reached only vcm + 0.85 vdd.
+   A transistor that holds the bottom plate at vss for two inverter delays
+   after turn-on was tried, with a first inverter of 1 um channel length
+   for the delay. Its output overshot vdd by 0.6 V through the gate
+   capacitance of the long channel, a worse stress (2.33 V). The turn-off
+   edge pulls the bottom plate to -0.13 V as well, because ph1e_b rises
+   about 0.12 ns before ph1e falls and the gate is discharged while the
+   pass pfet still joins it to the boosted plate. Neither edge is fixed
+   yet, so the cell is not in the stage. Hand runs of the switch's own
+   bench at ss.
+

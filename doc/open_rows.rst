@@ -72,6 +72,67 @@ Attempts
    gain stays out of the band, and the larger current takes headroom from
    the input pair, which has 32 mV at tt.
 
+Bootstrapped top-plate switch
+-----------------------------
+
+A first cut of a top-plate switch with a bootstrapped gate (cell
+top_switch on branch ``bootstrap``, not landed) replaced both this stage's
+top-plate switches and the next-stage copy's. A 76 fF MIM capacitor is
+charged to vdd while the switch is off and placed between vcm and the gate
+while it is on, so the gate sits near vcm + 0.85 vdd (2.41 V at ss) and the
+channel keeps about 0.9 V of overdrive at every corner. Hand runs of the
+gain deck at tt with nominal devices and the copy's vnext from the ideal
+source, each with one width of the switch in both the array and the copy,
+give the two parts from the held residue and this stage's own output at
+48.8 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy's switch
+     - held residue
+     - own output
+     - copy's kick
+   * - plain, 8 um (landed)
+     - -0.091%
+     - -0.016%
+     - -0.075%
+   * - bootstrapped, 0.5 um
+     - -0.031%
+     - -0.023%
+     - -0.008%
+   * - bootstrapped, 1 um
+     - -0.045%
+     - -0.023%
+     - -0.022%
+   * - bootstrapped, 2 um
+     - -0.111%
+     - -0.024%
+     - -0.088%
+
+4. Bootstrapped switches of 0.5 um in the array and the copy, the copy's
+   vcmi from a second bias cell (gain bench, 30 samples at tt): band
+   -0.098% to +0.023%, mean -0.038%, own part -0.028%. The row is met,
+   but the switch's own bench shows the copy's time constant at ss at
+   1.0 ns against 0.5 ns, and the gate edges overstress three devices
+   (2.15 to 2.33 V against 1.98 V, see doc/failures.rst, "Bootstrap bottom
+   plate pulled below ground"). Not landed.
+5. The same with 1 um switches: time constant at ss 0.62 ns, and the kick
+   grows to -0.022% at tt nominal, which puts the band near -0.11%. Not
+   landed.
+6. A 10 x 10 um bootstrap capacitor with 1 um switches: the boosted gate
+   rises and the held residue falls from -0.045% to -0.068%. Not landed.
+
+Over these runs the kick times the copy's time constant stays near
+0.008% ns: the channel charge for a given on-resistance is W L Cox Vov,
+and g = mu Cox (W / L) Vov, so Q / g = L^2 / mu whatever the gate level.
+Boosting the gate only stops the tt and ff corners from carrying the
+charge that ss needs. The budget of a kick within 0.005% at a time
+constant of 0.5 ns or less needs the split of the channel charge to
+depend less on the signal, for example bottom-plate switches of the copy
+whose conductance moves less with the output, and this stage's own part
+must fall from about -0.023% too.
+
 2 dc_gain at the fast_hot_low crossing
 ======================================
 

@@ -41,6 +41,13 @@ check residue_known_cm {[near [dict get $figures cm_error_mv] 4.0 1e-3] && [near
 lassign [residue residue_gain.log] status figures
 check residue_gain_slope {$status == 0 && [near [dict get $figures gain_error_pct] 0.1 1e-6]}
 
+# The stage's own output at the end of phase 2 gives a gain of its own
+lassign [residue residue_own.log] status figures
+check residue_own_known {$status == 0 && [near [dict get $figures own_gain_error_pct] -0.05 1e-6] && [near [dict get $figures gain_error_pct] 0.1 1e-6]}
+check residue_own_absent {![dict exists [lindex [residue residue_gain.log] 1] own_gain_error_pct]}
+check residue_own_garbled_fails {[lindex [residue residue_own_garbled.log] 0] != 0}
+check residue_own_count_fails {[lindex [residue residue_own_count.log] 0] != 0}
+
 lassign [residue residue_wrong_code.log] status figures
 check residue_wrong_code {$status == 0 && [dict get $figures wrong_codes] == 1 && [dict get $figures errors] == 1}
 
