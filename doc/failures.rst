@@ -163,3 +163,24 @@ Register window opened again at the end of phase 2
    DAC switches. The Icarus bench found it in 86 of 451 periods. A third
    dlrtp_1 latch (closed_latch) is now set by the bench ph2 and cleared
    with the register, and it keeps the window shut until the clear.
+
+Faster vcmi buffer gave more memory
+   At ss the top plates kick vcmi by about 50 mV at the start of phase 1,
+   and the 1 pF buffer brings it back with about 10 ns. The top plates
+   draw current through the input switches while vcmi moves, and those
+   switches differ in resistance with the input level, so the sample
+   keeps an error that follows the previous conversion. A pair of 32 um,
+   eight tail units and loads of 8 um (35 MHz against 16 MHz) brought vcmi
+   within 0.5 mV of its end value by the sample, but the sampled error grew
+   from 0.36 to 0.67 mV of residue per volt of the previous residue. The
+   steeper recovery draws more current. A 3.9 pF capacitor on the old
+   buffer halves the kick and cut it to 0.14 mV/V.
+
+Larger vcmi capacitor held back
+   The 3.9 pF capacitor cut the stage's own memory at ss from 0.59 to
+   0.27 mV/V with ideal top-plate switches on the next-stage copy, and the
+   model agreement from 0.028 to 0.017% of span. With the copy's NMOS
+   top-plate switches, whose memory is larger, the agreement went from
+   0.0456 to 0.0474% at ss and the model's residue error from 0.040 to
+   0.043% at tt. vcmi keeps 1 pF until the bootstrapped top-plate switch is
+   in, and then the capacitor is tried again.
