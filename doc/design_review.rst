@@ -60,8 +60,14 @@ The first review found seven major faults and three minor ones.
      - row model_agreement (model bench, 8 conversions with residues from
        -0.5 to +0.5 V), at most 0.05% of span: 0.0042, 0.0456 and 0.0044%
        at tt, ss and ff. At ss the transistor residue depends on the
-       previous conversion's residue by about 1 mV per volt, which the
-       model has no term for
+       previous conversion's residue by 1.16 mV per volt (a 12-conversion
+       hand run at ss). About 0.6 mV/V is the next-stage copy's top plates,
+       whose NMOS switches with about 0.1 V of overdrive do not finish
+       their reset, and about 0.4 mV/V the kick on vcmi at the start of
+       phase 1, sampled through input switches whose resistance follows the
+       input. Ideal copy switches give 0.028% at ss. A coefficient on the
+       previous residue in the model made the agreement worse (0.057%),
+       because the memory is not linear, so the model has no such term
    * - R5 comparator-to-DAC path misses its window
      - major
      - ph1 falls at 22 ns, code register with a deadline, break-before-make
