@@ -122,6 +122,17 @@ give the two parts from the held residue and this stage's own output at
    landed.
 6. A 10 x 10 um bootstrap capacitor with 1 um switches: the boosted gate
    rises and the held residue falls from -0.045% to -0.068%. Not landed.
+7. Second cut of the cell with 1 um switches (hand runs of the switch's
+   own bench at ss and ff): the capacitor's bottom plate is cleared by a
+   transistor on a copy of ph1e_b that falls about 0.6 ns late and rises
+   at once, through two inverters of which the first pulls up weakly, and
+   the gate discharge waits for the same copy. The bottom plate then dips
+   only to -0.12 V. At ss the worst device sees 1.88 V and the time
+   constants are 0.48 ns (copy) and 0.93 ns (summing nodes); at ff the
+   pass pfet sees 2.03 V against 1.98 V, with 0.36 and 0.71 ns. A smaller
+   bootstrap capacitor would lower the boosted gate at ff and needs a
+   wider switch to hold the time constant at ss, which the kick then
+   pays for. The gain runs of this cut were not made. Not landed.
 
 Over these runs the kick times the copy's time constant stays near
 0.008% ns: the channel charge for a given on-resistance is W L Cox Vov,
