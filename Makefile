@@ -4,7 +4,7 @@
 
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
-CELLS    := ota cmfb comparator ladder bias mdac_array
+CELLS    := ota cmfb comparator ladder bias mdac_array top_switch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)

@@ -15,8 +15,8 @@ let low = 0.1 * v(vdd)[0]
 * --------------------------------------------------------------------------
 
 * The held residue is read halfway between the next stage's top plates
-* letting go (gate down to 10% of vdd) and its bottom-plate gates starting
-* to move. The charge on the top plates is fixed from then on, and the
+* letting go (boosted gate down to 10% of vdd) and its bottom-plate gates
+* starting to move. The charge on the top plates is fixed from then on, and the
 * bottom plates still follow the settled outputs. A read after the bottom
 * plates let go would add their kick, which the real next stage never sees
 * as charge.
@@ -31,7 +31,7 @@ while k < nconv
   let tedge = start + 40n
   let top_open = -1
   let bottom_start = -1
-  meas tran top_open when v(next_ph1e)=$&low fall=1 td=$&tedge
+  meas tran top_open when v(xnext_top.gate)=$&low fall=1 td=$&tedge
   let bottom_b_start = -1
   meas tran bottom_start when v(next_ph1)=$&high fall=1 td=$&tedge
   meas tran bottom_b_start when v(next_ph1_b)=$&low rise=1 td=$&tedge
@@ -57,7 +57,7 @@ while k < nconv
   let ph2_off = -1
   let top_off = -1
   meas tran ph2_off when v(xdut.ph2_s)=$&mid fall=1 td=$&tedge
-  meas tran top_off when v(next_ph1e)=$&mid fall=1 td=$&tedge
+  meas tran top_off when v(xnext_top.gate)=$&mid fall=1 td=$&tedge
   if ph2_off < 0 or top_off < 0
     echo "ERROR: conversion $&k has no ph2 or next-stage top-plate fall"
   else

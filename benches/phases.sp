@@ -46,20 +46,32 @@ vq_lo   q_lo    0   pwl(0 0 173.1n 0 173.2n {vdd} 223.1n {vdd} 223.2n 0)
 xdut vdd vss ph1_in ph2_in rst_n q_hi done_hi q_lo done_lo ph1 ph1_b ph1e
 + ph1e_b ph2 ph2_b comp_clk dp dp_b dz dz_b dm dm_b d1 d0 rst rst_b mdac_logic
 
+* ph1e drives the bootstrapped top-plate switches, whose gates are the
+* sampling edges. vcmi comes from the bias cell, as in the stage.
+xbias   vdd vss ib vcmi bias
+xib     ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vcm_src vcm_s 0 0.9
+rvcm    vcm_s vcm 25
+
+.subckt top_switch_load on on_b vcm vcmi top_p top_n vdd vss
+xswitch vdd vss on on_b vcm vcmi top_p top_n top_switch
+cgate   xswitch.gate vss 3f
+cplate_p top_p vss 0.5p
+cplate_n top_n vss 0.5p
+.ends top_switch_load
+
 * Next stage's logic on swapped phases, comparator inputs low
 xnext vdd vss ph2_in ph1_in rst_n vss vss vss vss next_ph1 next_ph1_b next_ph1e
 + next_ph1e_b next_ph2 next_ph2_b next_comp_clk next_dp next_dp_b next_dz next_dz_b
 + next_dm next_dm_b next_d1 next_d0 next_rst next_rst_b mdac_logic
 
-cnext_ph1e   next_ph1e   0 50f
-cnext_ph1e_b next_ph1e_b 0 50f
+xnext_top next_ph1e next_ph1e_b vcm vcmi next_tp next_tn vdd vss top_switch_load
 cnext_ph1    next_ph1    0 50f
 cnext_ph1_b  next_ph1_b  0 50f
 
 cph1      ph1      0 50f
 cph1_b    ph1_b    0 50f
-cph1e     ph1e     0 50f
-cph1e_b   ph1e_b   0 50f
+xtop ph1e ph1e_b vcm vcmi tp tn vdd vss top_switch_load
 cph2      ph2      0 50f
 cph2_b    ph2_b    0 50f
 ccomp_clk comp_clk 0 50f
@@ -80,9 +92,10 @@ crst_b    rst_b    0 50f
 
 * Gaps are taken at 10 % of vdd on both edges, so each switch is nearly off
 * before the next one starts to turn on. The ph1e-to-ph1 interval, and the
-* lead of the next stage's ph1e fall over the ph2 fall, are taken at 50 %.
+* lead of the next stage's ph1e fall over the ph2 fall, are taken at 50 %
+* of vdd, with ph1e read at the boosted top-plate gates.
 .control
-save vdd ph1 ph1e ph2 comp_clk dp dz dm d1 d0 next_ph1e
+save vdd ph1 ph1e ph2 comp_clk dp dz dm d1 d0 next_ph1e xtop.xswitch.gate xnext_top.xswitch.gate
 tran 20p 250n
 
 let vdd_level = v(vdd)[0]
@@ -108,7 +121,7 @@ foreach period 0 1 2 3 4
   let k = $period
   let start = 50e-9 * k
 
-  meas tran ph1e_fall when v(ph1e)=$&mid fall=$&k+1
+  meas tran ph1e_fall when v(xtop.xswitch.gate)=$&mid fall=$&k+1
   meas tran ph1_fall  when v(ph1)=$&mid  fall=$&k+1
   let lead = ph1_fall - ph1e_fall
   if lead < lead_min
@@ -124,14 +137,14 @@ foreach period 0 1 2 3 4
 
   if k < 4
     meas tran ph2_off when v(ph2)=$&low fall=$&k+1
-    meas tran ph1e_on when v(ph1e)=$&low rise=$&k+2
+    meas tran ph1e_on when v(xtop.xswitch.gate)=$&low rise=$&k+2
     let gap = ph1e_on - ph2_off
     if gap < gap_ph2_ph1e_min
       let gap_ph2_ph1e_min = gap
     end
 
     meas tran ph2_mid_fall when v(ph2)=$&mid fall=$&k+1
-    meas tran next_ph1e_fall when v(next_ph1e)=$&mid fall=$&k+1
+    meas tran next_ph1e_fall when v(xnext_top.xswitch.gate)=$&mid fall=$&k+1
     let lead = ph2_mid_fall - next_ph1e_fall
     if lead < next_lead_min
       let next_lead_min = lead

@@ -21,7 +21,7 @@ rinn vinn_s vinn 100
 .include ../build/flow/mdac_stage_routed.spice
 .include stage_fixture.sp
 
-.save v(xdut.ph1_s) v(xdut.ph1e) v(xdut.dp) v(xdut.dz) v(xdut.dm)
+.save v(xdut.ph1_s) v(xdut.xtop.gate) v(xdut.dp) v(xdut.dz) v(xdut.dm)
 .save v(xdut.xlogic.load_hi) v(xdut.xlogic.load_lo)
 
 .tran 0.1n 305n
@@ -35,7 +35,7 @@ rinn vinn_s vinn 100
 .control
 let vdd_level = v(vdd)[0]
 let first_period = 100n
-let sig_ph1e = v(xdut.ph1e)
+let sig_ph1e = v(xdut.xtop.gate)
 let sig_ph1 = v(xdut.ph1_s)
 let sig_ph2 = v(xdut.ph2_s)
 let sig_load_hi = v(xdut.xlogic.load_hi)

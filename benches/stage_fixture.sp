@@ -50,18 +50,16 @@ xnext_logic vdd_next 0 ph2 ph1 rst_n 0 0 0 0
 + next_dp next_dp_b next_dz next_dz_b next_dm next_dm_b next_d1 next_d0 next_rst next_rst_b mdac_logic
 
 * Bottom-plate sampling: the top plates let go of vnext on next_ph1e, and
-* the bottom plates stop tracking the outputs on next_ph1.
-vnext_src vnext_s 0 0.95
-rnext vnext_s vnext 25
+* the bottom plates stop tracking the outputs on next_ph1. vnext comes from
+* a bias cell of its own, so the kick that the copy's top plates leave on
+* it meets the buffer and decoupling that a real next stage has.
+xnext_bias vdd_next 0 next_ib vnext bias
+xnext_ib   next_ib next_ib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnext_bnp voutp next_ph1    next_bp 0   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnext_bpp voutp next_ph1_b  next_bp vdd_next sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnext_bnn voutn next_ph1    next_bn 0   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnext_bpn voutn next_ph1_b  next_bn vdd_next sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* The top plates sit at vnext, so NMOS alone switches them, as in this
-* stage's own array. A PMOS half opens ahead of it on ph1e_b and leaves a
-* signal-dependent kick on the bottom plates at the sampling instant.
-xnext_tnp vnext next_ph1e   next_tp 0   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnext_tnn vnext next_ph1e   next_tn 0   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnext_top vdd_next 0 next_ph1e next_ph1e_b vcm vnext next_tp next_tn top_switch
 xnext_cp1 next_tp next_bp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xnext_cp2 next_tp next_bp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xnext_cn1 next_tn next_bn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
@@ -87,4 +85,4 @@ xload1 d1 0 0 vdd vdd d1_b sky130_fd_sc_hd__inv_1
 xload0 d0 0 0 vdd vdd d0_b sky130_fd_sc_hd__inv_1
 
 .save v(vdd) v(voutp) v(voutn) v(vinp_s) v(vinn_s) v(d1) v(d0) i(vdd) i(vrefp_src) i(vrefn_src) i(vrefpl_src) i(vrefnl_src) i(vcm_src) v(vrefp) v(vrefn)
-.save v(xdut.ph2_s) v(next_ph1e) v(next_ph1) v(next_ph1_b) v(next_tp) v(next_tn) v(next_bp) v(next_bn)
+.save v(xdut.ph2_s) v(xnext_top.gate) v(next_ph1e) v(next_ph1) v(next_ph1_b) v(next_tp) v(next_tn) v(next_bp) v(next_bn)

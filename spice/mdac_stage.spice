@@ -17,8 +17,9 @@ xcmfb vdd vss voutp voutn cmc cmbias vcm ph1_s ph1_s_b ph2_s ph2_s_b rst rst_b c
 * Capacitor array and switches
 * --------------------------------------------------------------------------
 
-xarray vdd vss vinp vinn sump sumn voutp voutn vrefp vrefn vcm vcmi
-+ ph1_s ph1_s_b ph1e ph1e_b ph2_s ph2_s_b dp dp_b dz dz_b dm dm_b mdac_array
+xarray vdd vss vinp vinn sump sumn voutp voutn vrefp vrefn vcm
++ ph1_s ph1_s_b ph2_s ph2_s_b dp dp_b dz dz_b dm dm_b mdac_array
+xtop   vdd vss ph1e ph1e_b vcm vcmi sump sumn top_switch
 
 * --------------------------------------------------------------------------
 * Sub-ADC
@@ -57,13 +58,18 @@ cw_array_voutp voutp   vss 15f
 cw_array_voutn voutn   vss 15f
 cw_array_ph1   ph1_s   vss 20f
 cw_array_ph1b  ph1_s_b vss 20f
-cw_array_ph1e  ph1e    vss 10f
 cw_array_ph2   ph2_s   vss 15f
 cw_array_ph2b  ph2_s_b vss 15f
 cw_array_dp    dp      vss 10f
 cw_array_dz    dz      vss 10f
 cw_array_dm    dm      vss 10f
 cw_array_vcmi  vcmi    vss 10f
+
+* top_switch: ph1e lines to its drivers, boosted gate between the halves
+cw_top_ph1e    ph1e      vss 5f
+cw_top_ph1e_b  ph1e_b    vss 5f
+cw_top_gate    xtop.gate vss 3f
+cw_top_boost   xtop.boost vss 2f
 
 * comparators and ladder
 cw_comp_inp    vinp    vss 10f

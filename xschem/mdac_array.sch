@@ -15,11 +15,8 @@ C {iopin.sym} 3400 140 0 0 {name=p8 lab=outn}
 C {ipin.sym} -300 -260 0 0 {name=p9 lab=vrefp}
 C {ipin.sym} -300 -220 0 0 {name=p10 lab=vrefn}
 C {ipin.sym} -300 -180 0 0 {name=p11 lab=vcm}
-C {ipin.sym} -300 -140 0 0 {name=p12 lab=vcmi}
 C {ipin.sym} -300 -100 0 0 {name=p13 lab=ph1}
 C {ipin.sym} -300 -60 0 0 {name=p14 lab=ph1_b}
-C {ipin.sym} -300 -20 0 0 {name=p15 lab=ph1e}
-C {ipin.sym} -300 20 0 0 {name=p16 lab=ph1e_b}
 C {ipin.sym} -300 60 0 0 {name=p17 lab=ph2}
 C {ipin.sym} -300 100 0 0 {name=p18 lab=ph2_b}
 C {ipin.sym} -300 140 0 0 {name=p19 lab=dp}
@@ -112,8 +109,6 @@ N 220 -430 320 -430 {lab=vss}
 N 500 -430 600 -430 {lab=vdd}
 N 220 -230 320 -230 {lab=vss}
 N 500 -230 600 -230 {lab=vdd}
-N 2720 -240 2720 -220 {lab=vcmi}
-N 2720 -270 2820 -270 {lab=vss}
 N 780 -170 880 -170 {lab=vss}
 N 1060 -170 1160 -170 {lab=vdd}
 N 780 -430 880 -430 {lab=vss}
@@ -126,8 +121,6 @@ N 220 430 320 430 {lab=vss}
 N 500 430 600 430 {lab=vdd}
 N 220 230 320 230 {lab=vss}
 N 500 230 600 230 {lab=vdd}
-N 2720 240 2720 220 {lab=vcmi}
-N 2720 270 2820 270 {lab=vss}
 N 780 170 880 170 {lab=vss}
 N 1060 170 1160 170 {lab=vdd}
 N 780 430 880 430 {lab=vss}
@@ -144,7 +137,6 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -430 0 0 {name=MNSP L=0.15 W=8 nf=1 mult=
 C {sky130_fd_pr/pfet_01v8.sym} 480 -430 2 1 {name=MPSP L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -230 0 0 {name=MNFP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -230 2 1 {name=MPFP L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -270 0 0 {name=MTP L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -170 0 0 {name=MNOP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -170 2 1 {name=MPOP L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -430 2 1 {name=MNDPP L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -159,7 +151,6 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 430 2 1 {name=MNSN L=0.15 W=8 nf=1 mult=1
 C {sky130_fd_pr/pfet_01v8.sym} 480 430 0 0 {name=MPSN L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 230 2 1 {name=MNFN L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 480 230 0 0 {name=MPFN L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 270 2 1 {name=MTN L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 170 2 1 {name=MNON L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 170 0 0 {name=MPON L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 430 0 0 {name=MNDPN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -188,9 +179,6 @@ C {lab_pin.sym} 180 -230 0 0 {name=l15 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 320 -230 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 -230 0 0 {name=l17 sig_type=std_logic lab=ph1_b}
 C {lab_pin.sym} 600 -230 0 1 {name=l18 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2680 -270 0 0 {name=l19 sig_type=std_logic lab=ph1e}
-C {lab_pin.sym} 2720 -220 0 1 {name=l20 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 2820 -270 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -170 0 0 {name=l22 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 880 -170 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 -170 0 0 {name=l24 sig_type=std_logic lab=ph2_b}
@@ -215,9 +203,6 @@ C {lab_pin.sym} 180 230 0 0 {name=l42 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 320 230 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 230 0 0 {name=l44 sig_type=std_logic lab=ph1_b}
 C {lab_pin.sym} 600 230 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2680 270 0 0 {name=l46 sig_type=std_logic lab=ph1e}
-C {lab_pin.sym} 2720 220 0 1 {name=l47 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 2820 270 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 170 0 0 {name=l49 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 880 170 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 170 0 0 {name=l51 sig_type=std_logic lab=ph2_b}
@@ -248,19 +233,15 @@ T {Cf 0.25 pF, matched to Cs} 2440 -185 0 0 0.2 0.2 {}
 T {Cf 0.25 pF, matched to Cs} 2440 169 0 0 0.2 0.2 {}
 T {feedback, pole above 2 GHz} 1240 -185 0 0 0.2 0.2 {}
 T {feedback, pole above 2 GHz} 1240 169 0 0 0.2 0.2 {}
-T {top plate, opens first, nmos only; W 16 settles to 0.1 mV at ss.
-No equaliser: its channel charge cost 0.04% of gain} 2880 -285 0 0 0.2 0.2 {}
-T {top plate, opens first, nmos only; W 16 settles to 0.1 mV at ss.
-No equaliser: its channel charge cost 0.04% of gain} 2880 253 0 0 0.2 0.2 {}
+T {summing node, to vcmi through top_switch} 2740 -330 0 0 0.2 0.2 {}
+T {summing node, to vcmi through top_switch} 2740 314 0 0 0.2 0.2 {}
 T {output short in phase 1, about 100 ohm
 so the open-loop ota cannot pull it apart} 2905 50 0 0 0.2 0.2 {}
 T {input sampling} 160 -600 0 0 0.25 0.25 {}
 T {DAC switches} 740 -600 0 0 0.25 0.25 {}
 T {feedback switch} 740 -100 0 0 0.25 0.25 {}
 T {array} 2340 -500 0 0 0.25 0.25 {}
-T {top-plate switch} 2640 -360 0 0 0.25 0.25 {}
 T {output short} 2900 -100 0 0 0.25 0.25 {}
 T {n half, mirrored} 160 570 0 0 0.25 0.25 {}
 T {capacitor array with bottom-plate sampling and DAC switches} -400 -760 0 0 0.25 0.25 {}
-T {The ph1e switches have no pmos halves. ph1e_b rises before ph1e falls, so a pmos half opens first} -400 -710 0 0 0.2 0.2 {}
-T {and its kick reaches the bottom plates before ph1 opens, a 0.3% gain error at tt.} -400 -685 0 0 0.2 0.2 {}
+T {The top plates are switched by the top_switch cell, a bootstrapped nmos pair placed beside the array in the stage.} -400 -710 0 0 0.2 0.2 {}
