@@ -54,7 +54,7 @@ vcm_src vcm_s 0 0.9
 rvcm    vcm_s vcm 25
 
 .subckt top_switch_load on on_b vcm vcmi top_p top_n vdd vss
-xswitch vdd vss on on_b vcm vcmi top_p top_n top_switch
+xswitch vdd vss on_b vcm vcmi top_p top_n top_switch
 cgate   xswitch.gate vss 3f
 cplate_p top_p vss 0.5p
 cplate_n top_n vss 0.5p

@@ -59,7 +59,7 @@ xnext_bnp voutp next_ph1    next_bp 0   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 a
 xnext_bpp voutp next_ph1_b  next_bp vdd_next sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnext_bnn voutn next_ph1    next_bn 0   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnext_bpn voutn next_ph1_b  next_bn vdd_next sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnext_top vdd_next 0 next_ph1e next_ph1e_b vcm vnext next_tp next_tn top_switch
+xnext_top vdd_next 0 next_ph1e_b vcm vnext next_tp next_tn top_switch
 xnext_cp1 next_tp next_bp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xnext_cp2 next_tp next_bp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xnext_cn1 next_tn next_bn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7

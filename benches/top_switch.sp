@@ -32,7 +32,7 @@ xib   ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * --------------------------------------------------------------------------
 
 * This stage's summing nodes: Cs and Cf, and the ota's input pair
-xsum  vdd vss ph1e ph1e_b vcm vcmi sump sumn top_switch
+xsum  vdd vss ph1e_b vcm vcmi sump sumn top_switch
 xcs_p sump bot_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcf_p sump bot_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcs_n sumn bot_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -41,7 +41,7 @@ cin_p sump vss 0.1p
 cin_n sumn vss 0.1p
 
 * The next stage's copy, half the capacitance
-xnext  vdd vss ph1e ph1e_b vcm vcmi nextp nextn top_switch
+xnext  vdd vss ph1e_b vcm vcmi nextp nextn top_switch
 xcnp1  nextp bot_p sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xcnp2  nextp bot_p sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xcnn1  nextn bot_n sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
@@ -59,8 +59,8 @@ rbot_n bot_ns bot_n 300
 * --------------------------------------------------------------------------
 
 .save v(vdd) v(vss) v(ph1e) v(ph1e_b) v(vcm) v(vcmi) v(sump) v(sumn) v(nextp) v(nextn)
-.save v(xsum.boost) v(xsum.gate) v(xsum.pg) v(xsum.base) v(xsum.mid) v(xsum.on_late) v(xsum.hold)
-.save v(xnext.boost) v(xnext.gate) v(xnext.pg) v(xnext.base) v(xnext.mid) v(xnext.on_late) v(xnext.hold)
+.save v(xsum.boost) v(xsum.gate) v(xsum.pg) v(xsum.base) v(xsum.mid) v(xsum.mid2) v(xsum.on_late) v(xsum.hold)
+.save v(xnext.boost) v(xnext.gate) v(xnext.pg) v(xnext.base) v(xnext.mid) v(xnext.mid2) v(xnext.on_late) v(xnext.hold)
 
 .tran 20p 305n
 
@@ -69,7 +69,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata top_switch.txt v(vdd) v(vss) v(ph1e) v(ph1e_b) v(vcm) v(vcmi) v(sump) v(sumn) v(nextp) v(nextn) v(xsum.boost) v(xsum.gate) v(xsum.pg) v(xsum.base) v(xsum.mid) v(xsum.on_late) v(xsum.hold) v(xnext.boost) v(xnext.gate) v(xnext.pg) v(xnext.base) v(xnext.mid) v(xnext.on_late) v(xnext.hold)
+wrdata top_switch.txt v(vdd) v(vss) v(ph1e) v(ph1e_b) v(vcm) v(vcmi) v(sump) v(sumn) v(nextp) v(nextn) v(xsum.boost) v(xsum.gate) v(xsum.pg) v(xsum.base) v(xsum.mid) v(xsum.mid2) v(xsum.on_late) v(xsum.hold) v(xnext.boost) v(xnext.gate) v(xnext.pg) v(xnext.base) v(xnext.mid) v(xnext.mid2) v(xnext.on_late) v(xnext.hold)
 .endc
 
 .end

@@ -239,50 +239,50 @@ module mdac_stage_model #(
         return comp_t0_ns + comp_tau_ns * $ln(comp_v1_v / magnitude);
     endfunction
 
-    int round_hi = 0, round_lo = 0;
+    // Index 0 is the +threshold comparator, index 1 the -threshold one
+    logic [1:0] q, done;
+    int         round [0:1];
+
+    assign q_hi    = q[0];
+    assign done_hi = done[0];
+    assign q_lo    = q[1];
+    assign done_lo = done[1];
 
     initial begin
-        q_hi = 1'b0; done_hi = 1'b0;
-        q_lo = 1'b0; done_lo = 1'b0;
+        q = 2'b00;
+        done = 2'b00;
+        round[0] = 0;
+        round[1] = 0;
     end
 
     always @(posedge comp_clk) begin
         real overdrive_hi, overdrive_lo;
-        round_hi++;
-        round_lo++;
+        round[0]++;
+        round[1]++;
         overdrive_hi = vin - (THRESHOLD + offset_hi);
         overdrive_lo = (-THRESHOLD + offset_lo) - vin;
         if (overdrive_hi != 0.0) fork
-            decide_hi(round_hi, overdrive_hi > 0, decision_ns(overdrive_hi));
+            decide(0, round[0], overdrive_hi > 0, decision_ns(overdrive_hi));
         join_none
         if (overdrive_lo != 0.0) fork
-            decide_lo(round_lo, overdrive_lo > 0, decision_ns(overdrive_lo));
+            decide(1, round[1], overdrive_lo > 0, decision_ns(overdrive_lo));
         join_none
     end
 
     always @(negedge comp_clk) begin
-        round_hi++;
-        round_lo++;
-        done_hi = 1'b0;
-        done_lo = 1'b0;
+        round[0]++;
+        round[1]++;
+        done = 2'b00;
     end
 
-    task automatic decide_hi(input int round, input logic above, input real delay_ns);
+    // A decision still running when its round has moved on is dropped
+    task automatic decide(input int side, input int ticket, input logic value, input real delay_ns);
         #(delay_ns);
-        if (round != round_hi) return;
-        done_hi = 1'b1;
+        if (ticket != round[side]) return;
+        done[side] = 1'b1;
         #(comp_q_ns);
-        if (round != round_hi) return;
-        q_hi = above;
-    endtask
-
-    task automatic decide_lo(input int round, input logic below, input real delay_ns);
-        #(delay_ns);
-        if (round != round_lo) return;
-        done_lo = 1'b1;
-        #(comp_q_ns);
-        if (round != round_lo) return;
-        q_lo = below;
+        if (ticket != round[side]) return;
+        q[side] = value;
     endtask
 
 endmodule

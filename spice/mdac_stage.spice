@@ -19,7 +19,7 @@ xcmfb vdd vss voutp voutn cmc cmbias vcm ph1_s ph1_s_b ph2_s ph2_s_b rst rst_b c
 
 xarray vdd vss vinp vinn sump sumn voutp voutn vrefp vrefn vcm
 + ph1_s ph1_s_b ph2_s ph2_s_b dp dp_b dz dz_b dm dm_b mdac_array
-xtop   vdd vss ph1e ph1e_b vcm vcmi sump sumn top_switch
+xtop   vdd vss ph1e_b vcm vcmi sump sumn top_switch
 
 * --------------------------------------------------------------------------
 * Sub-ADC
