@@ -84,6 +84,7 @@ stage: netlists logic
 # stage's fault runs leave cores idle.
 test: netlists logic flow layout
 	tclsh tests/run_tests.tcl
+	tclsh tests/switch_tests.tcl
 	tclsh tests/routed_tests.tcl
 	tclsh tests/logic_tests.tcl
 	tclsh tests/flow_tests.tcl

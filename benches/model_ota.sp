@@ -27,10 +27,10 @@ Xdut vdd vss gp gn outp outn cmc cmbias ibias ota
 Vofs   gp   vcmi  dc 0
 Vofn   gn   vcmi  dc 0
 
-XCfp   outp gn    sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCfn   outn gp    sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCsp   gp   vcm   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCsn   gn   vcm   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCfp   outp gn    sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCfn   outn gp    sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCsp   gp   vcm   sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCsn   gn   vcm   sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 
 * next-stage sampling copy
 XLp1   outp vcm   sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1

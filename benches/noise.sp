@@ -50,10 +50,10 @@ Xdut vdd vss snp snn outp outn cmc cmbias ibias ota
 Vinp   bp    vcm   dc 0 ac 0.5
 Einn   bn    vcm   bp vcm -1
 
-XCfp   outp  snn   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCfn   outn  snp   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCsp   snp   bp    sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCsn   snn   bn    sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCfp   outp  snn   sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCfn   outn  snp   sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCsp   snp   bp    sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCsn   snn   bn    sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 Rsp    snp   vcmi  1e12
 Rsn    snn   vcmi  1e12
 
@@ -78,8 +78,8 @@ Rcm    cmx   cmc   1e12
 * Capacitance and temperature probes
 * --------------------------------------------------------------------------
 
-* 1 uA at 1 MHz into one 11 um MIM capacitor gives this corner's Cs and Cf.
-XCm    cm    0     sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+* 1 uA at 1 MHz into one 12 um MIM capacitor gives this corner's Cs and Cf.
+XCm    cm    0     sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 Rcm0   cm    0     1e12
 Icm    0     cm    dc 0 ac 1u
 Btemp  tk    0     v = temper + 273.15

@@ -64,10 +64,10 @@ Vacn   acn  0     dc 0 ac -0.5
 Cdp    snp  0     {cgate_in}
 Cdn    snn  0     {cgate_in}
 
-XCfp   outp snn   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCfn   outn snp   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCsp   snp  vcm   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-XCsn   snn  vcm   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+XCfp   outp snn   sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCfn   outn snp   sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCsp   snp  vcm   sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+XCsn   snn  vcm   sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 Rsp    snp  vcmi  1e12
 Rsn    snn  vcmi  1e12
 

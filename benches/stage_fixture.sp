@@ -52,13 +52,16 @@ xnext_logic vdd_next 0 ph2 ph1 rst_n 0 0 0 0
 * Bottom-plate sampling: the top plates let go of vnext on next_ph1e, and
 * the bottom plates stop tracking the outputs on next_ph1. vnext comes from
 * a bias cell of its own, so the kick that the copy's top plates leave on
-* it meets the buffer and decoupling that a real next stage has.
+* it meets the buffer and decoupling that a real next stage has. The
+* bottom-plate switches are this stage's input switches (nfet lvt 4 um,
+* pfet lvt 32 x 0.35 um): their resistance is flat within 10% over the
+* output swing, so the top plates' charge splits alike on both sides.
 xnext_bias vdd_next 0 next_ib vnext bias
 xnext_ib   next_ib next_ib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnext_bnp voutp next_ph1    next_bp 0   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnext_bpp voutp next_ph1_b  next_bp vdd_next sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnext_bnn voutn next_ph1    next_bn 0   sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnext_bpn voutn next_ph1_b  next_bn vdd_next sky130_fd_pr__pfet_01v8     w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnext_bnp voutp next_ph1    next_bp 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnext_bpp voutp next_ph1_b  next_bp vdd_next sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnext_bnn voutn next_ph1    next_bn 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnext_bpn voutn next_ph1_b  next_bn vdd_next sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xnext_top vdd_next 0 next_ph1e_b vcm vnext next_tp next_tn top_switch
 xnext_cp1 next_tp next_bp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 xnext_cp2 next_tp next_bp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7

@@ -33,10 +33,10 @@ xib   ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 
 * This stage's summing nodes: Cs and Cf, and the ota's input pair
 xsum  vdd vss ph1e_b vcm vcmi sump sumn top_switch
-xcs_p sump bot_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcf_p sump bot_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcs_n sumn bot_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcf_n sumn bot_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcs_p sump bot_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcf_p sump bot_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcs_n sumn bot_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcf_n sumn bot_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 cin_p sump vss 0.1p
 cin_n sumn vss 0.1p
 

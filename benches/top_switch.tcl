@@ -17,8 +17,8 @@ proc fail {message} {
 
 # Instance ports to bench nets; inner nodes are read as instance.node
 set instances {
-    xsum  {vdd vdd vss vss on ph1e on_b ph1e_b vboot vcm vcmi vcmi topp sump  topn sumn}
-    xnext {vdd vdd vss vss on ph1e on_b ph1e_b vboot vcm vcmi vcmi topp nextp topn nextn}
+    xsum  {vdd vdd vss vss on_b ph1e_b vboot vcm vcmi vcmi topp sump  topn sumn}
+    xnext {vdd vdd vss vss on_b ph1e_b vboot vcm vcmi vcmi topp nextp topn nextn}
 }
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
@@ -176,7 +176,16 @@ proc plate_tau {instance plate sign} {
         set a [lindex $::rows $before]
         set b [lindex $::rows $after]
         set slope [expr {$sign * ([lindex $b $cp] - [lindex $a $cp]) / ([lindex $b 0] - [lindex $a 0])}]
-        set offset [expr {$sign * ([lindex $row $cp] - [lindex $row $cv])}]
+        # The difference is the slope at the window's middle, which falls
+        # between samples on ngspice's uneven steps: the offset is read
+        # there too, by linear interpolation.
+        set middle [expr {0.5 * ([lindex $a 0] + [lindex $b 0])}]
+        set j $before
+        while {$j + 1 < $after && [lindex $::rows [expr {$j + 1}] 0] <= $middle} { incr j }
+        set p [lindex $::rows $j]
+        set q [lindex $::rows [expr {$j + 1}]]
+        set w [expr {($middle - [lindex $p 0]) / ([lindex $q 0] - [lindex $p 0])}]
+        set offset [expr {$sign * ((1 - $w) * ([lindex $p $cp] - [lindex $p $cv]) + $w * ([lindex $q $cp] - [lindex $q $cv]))}]
         if {$slope >= 0} { fail "$instance $plate is not settling at [format %.2f [expr {[lindex $row 0] * 1e9}]] ns" }
         set tau [expr {-$offset / $slope}]
         if {$tau > $worst} { set worst $tau }

@@ -26,10 +26,10 @@ xref   ib_d ib_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xtp    sump vdd vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtn    sumn vdd vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xeq    sump vdd sumn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcsp   sump bp   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcfp   sump bp   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcsn   sumn bn   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcfn   sumn bn   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcsp   sump bp   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcfp   sump bp   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcsn   sumn bn   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcfn   sumn bn   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 cgp    sump 0    65f
 cgn    sumn 0    65f
 rbp    bp   vcm  300

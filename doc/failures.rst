@@ -203,3 +203,41 @@ Larger vcmi capacitor held back
    0.0456 to 0.0474% at ss and the model's residue error from 0.040 to
    0.043% at tt. vcmi keeps 1 pF until the bootstrapped top-plate switch is
    in, and then the capacitor is tried again.
+
+Pass pfet overstressed by phase-edge coupling at ff
+   In the second cut of top_switch the pass pfet's pull-up and pull-down
+   sat on the fast copy of ph1e. At turn-on its gate node overshot to
+   1.95 V on that edge while the switch gate dipped to -0.09 V through the
+   gate discharge transistor's overlap as ph1e_b fell, 2.04 V across the
+   device at ff against 1.98 V. Moving the pull-up and pull-down to the
+   late copy of ph1e_b, and cutting the discharge transistor from 2 um to
+   0.5 um, brought the worst device to 1.934 V at ff and 1.939 V at the
+   fast_cold crossing. The cell's own bench at ff.
+
+Bootstrapped switch did not cut the copy's kick
+   With the bootstrapped top-plate switch in the copy, the gain bench at
+   tt still lost 0.071% of gain at the copy's sampling edge, as much as
+   with the plain 8 um switch. The switch's channel charge was no longer
+   the cause; its split was: the charge that reaches the output passes the
+   copy's bottom-plate switch, whose resistance rose from 247 ohm at
+   0.80 V to 467 ohm at 0.95 V, so the two sides took different shares.
+   Bottom-plate switches of nfet lvt 4 um and pfet lvt 32 x 0.35 um, flat
+   within 10% over the swing, in the copy and in the array's input
+   switches, brought the kick to +0.004%. Hand runs of the gain deck at tt
+   and a DC sweep of the switches.
+
+Time constant read off the middle of its window
+   benches/top_switch.tcl read a plate's time constant as the offset at one
+   sample over the slope across about 0.2 ns around it. On ngspice's
+   uneven steps the window's middle was up to 0.01 ns away from that
+   sample, which moved a 0.4 ns figure by up to 2.5%. Its new short tests
+   (a known exponential in tests/switch_tests.tcl) found it; the offset is
+   now interpolated at the window's middle.
+
+More amplifier current ran out of headroom
+   Raising the amplifier's reference current from the bias cell by 1.2 and
+   1.3 times cut this stage's own gain error at tt from -0.029% to -0.014%
+   and -0.010%, but at ss a stacked device of the amplifier fell short of
+   its margin and at ff the dc gain fell to 74.5 and 70.0 dB. The current
+   stays at 10 uA until the amplifier is redrawn. The ota bench at tt, ss
+   and ff.

@@ -144,6 +144,50 @@ depend less on the signal, for example bottom-plate switches of the copy
 whose conductance moves less with the output, and this stage's own part
 must fall from about -0.023% too.
 
+Flat bottom-plate switches
+--------------------------
+
+8. Third cut of the cell, the one now in the stage (its own bench at tt,
+   ss and ff and at the fast_cold and slow_hot crossings): the pass pfet's
+   pull-up and pull-down move to the late copy of ph1e_b, so the fast ph1e
+   edge no longer lifts its gate over the boosted plate, and the gate
+   discharge shrinks to 0.5 um so that it couples less charge into the
+   gate as ph1e_b falls. Switches of 1.2 um lvt. Worst device 1.846,
+   1.850 and 1.934 V at tt, ss and ff, 1.939 V at fast_cold; copy's time
+   constant 0.389, 0.469 and 0.337 ns. With the landed bottom-plate
+   switches of the copy and the array (nfet lvt 8 um, pfet 16 um), the
+   gain bench's 30 samples at tt give -0.158% to -0.041% (nominal held
+   -0.0965%, own part -0.025%): the kick is -0.071%, no smaller than with
+   the plain 8 um switch. Not kept as it stands.
+9. Reading the copy's plates at the turn-off edge of that run showed why:
+   the switch's charge is the same on both sides, since both top plates
+   sit at vnext, but the part of it that goes through the capacitors and
+   the bottom-plate switch to the output depends on that switch's
+   resistance, and a bottom-plate switch of nfet lvt 8 um and pfet 16 um
+   has 247 ohm at 0.80 V and 467 ohm at 0.95 V, because the pfet barely
+   conducts below 1 V. The top plates moved 2.5 mV apart during the
+   turn-off, and the held residue lost 0.11 mV of 160 mV. A bottom-plate
+   switch of nfet lvt 4 um and pfet lvt 32 x 0.35 um has 292 to 290 ohm
+   over the same range and 295 to 363 ohm from 0.6 to 1.2 V (DC sweep at
+   tt). With these in the copy and, so that the copy stays a copy, in
+   the array's input switches, a hand run of the gain deck at tt gives a
+   held residue of -0.0248% and an own part of -0.0291%: the kick is
+   +0.004%, within the budget of +-0.005%. An nfet lvt 8 um and pfet lvt
+   48 x 0.35 um switch cut the kick as well (held -0.0337%, own
+   -0.0333%) but its gate and junctions load the outputs more. The gain
+   bench's 30 samples at tt then give -0.111% to +0.051% (nominal held
+   -0.0242%, own -0.0288%, spread 0.027% at one sigma). Kept.
+10. This stage's own part at 48.8 ns is the amplifier's settling: the
+    summing nodes still carry -17 uV at the end of phase 2 for a 160 mV
+    residue, falling with about 3 ns, against 4.5 uV of finite gain. The
+    amplifier's reference current from the bias cell raised by 1.2 and
+    1.3 times (hand runs of the gain deck at tt) cut the own part to
+    -0.0135% and -0.0096% and the held residue to -0.0096% and -0.0060%,
+    but the ota bench then finds a stacked device short of its margin at
+    ss and a dc gain of 74.5 and 70.0 dB at ff. Not kept: the current
+    needs the amplifier redrawn with more headroom, which the slow-mode
+    issue does once.
+
 2 dc_gain at the fast_hot_low crossing
 ======================================
 
