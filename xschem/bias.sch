@@ -205,6 +205,6 @@ C {lab_pin.sym} 1640 440 0 0 {name=l39 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1680 440 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 520 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {buffer tail, four copies of M1} 1340 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 200 0 0 {name=CV model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 200 0 0 {name=CV model=cap_mim_m3_1 W=52 L=52 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1760 260 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {1 pF, dominant pole; sets slew against the tail} 1700 290 0 0 0.15 0.15 {}
+T {5.4 pF, dominant pole: the top plates kick vcmi at the start of phase 1 and the output common mode follows} 1700 290 0 0 0.15 0.15 {}
