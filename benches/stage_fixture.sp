@@ -53,9 +53,10 @@ xnext_logic vdd_next 0 ph2 ph1 rst_n 0 0 0 0
 * the bottom plates stop tracking the outputs on next_ph1. vnext comes from
 * a bias cell of its own, so the kick that the copy's top plates leave on
 * it meets the buffer and decoupling that a real next stage has. The
-* bottom-plate switches are this stage's input switches (nfet lvt 4 um,
-* pfet lvt 32 x 0.35 um): their resistance is flat within 10% over the
-* output swing, so the top plates' charge splits alike on both sides.
+* next stage's bottom-plate switches (nfet lvt 4 um, pfet lvt 32 x 0.35 um)
+* have a resistance flat within 10% over this stage's output swing, so its
+* top plates' charge splits alike on both sides. This stage's own input
+* switches keep nfet lvt 8 um and pfet 16 um (doc/design_review.rst).
 xnext_bias vdd_next 0 next_ib vnext bias
 xnext_ib   next_ib next_ib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnext_bnp voutp next_ph1    next_bp 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -8,7 +8,7 @@ First-stage MDAC, SKY130: datasheet
 The block is the first residue stage of a 10-bit, 20 MS/s pipelined
 converter for an implantable bioimpedance monitor. It is a 1.5-bit MDAC
 with an interstage gain of 2 on SKY130 1.8 V devices. In phase 1 the
-differential input is sampled on Cs and Cf (0.25 pF each, each side) with
+differential input is sampled on Cs and Cf (0.29 pF each, each side) with
 bottom-plate sampling, and two StrongARM comparators decide whether it lies
 above +125 mV, below -125 mV or between. In phase 2 Cf closes around a
 gain-boosted telescopic OTA and each Cs bottom plate is switched to vrefp,
@@ -68,9 +68,13 @@ The blocks are listed in the table below.
      - beta multiplier with a res_high_po resistor, start-up branch, and
        the buffered input common mode vcmi
    * - mdac_array
-     - Cs and Cf of 11 x 11 um cap_mim_m3_1 each side, LVT bottom-plate
-       switches, NMOS top-plate switches to vcmi on ph1e, DAC switches to
-       vrefp, vcm and vrefn, feedback and output-shorting switches
+     - Cs and Cf of 12 x 12 um cap_mim_m3_1 each side, CMOS bottom-plate
+       switches, DAC switches to vrefp, vcm and vrefn, feedback and
+       output-shorting switches
+   * - top_switch
+     - the summing nodes to vcmi on ph1e: a 2 um LVT NMOS pair whose gate
+       is boosted by a 76 fF MIM capacitor charged to vdd, with every
+       device kept within 1.98 V
    * - mdac_logic
      - phase drivers that rebuild ph1, ph1e and ph2 at the switch gates,
        comparator clock, code register of two latches, one-hot DAC decoder

@@ -272,3 +272,64 @@ architecture, so the changed plan was reviewed again.
      - low
      - booster noise lowered with current and long current sources
      - noise bench; booster input pairs kept at W 8 um
+
+6 Review of next-stage sampling
+===============================
+
+The third review read the plan for the next stage's sampling, the slow
+mode and more drawn blocks. The findings on sampling are below; T2 and the
+slow-mode findings belong to the slow mode, which is not built yet and
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 30 37
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - T1 the gain budget left out this stage's own error
+     - major
+     - the gain deck prints this stage's own output error at the end of
+       phase 2 beside the held residue in every sample; Cs and Cf of
+       12 x 12 um; the copy's kick cut by flat bottom-plate switches
+     - gain bench, 30 samples at tt, both figures printed: @T1@
+   * - T3 a slow top-plate edge cannot cut the kick at 20 MS/s
+     - major
+     - no slow edge: the bootstrapped switch turns off within about
+       0.2 ns
+     - met by leaving the circuit out; no trial of it was made. The
+       kick was cut instead by bottom-plate switches whose resistance is
+       flat over the swing (doc/open_rows.rst, section 1, attempt 9)
+   * - T4 a complementary top-plate switch needs about 1 ps of edge
+       alignment
+     - major
+     - no complementary top-plate switch: top_switch is an NMOS pair
+     - met by leaving the circuit out; no trial of it was made
+   * - T5 the bootstrapped gate's voltage rule could not be met as written
+     - major
+     - every device of top_switch keeps |Vgs|, |Vgd| and |Vds| within
+       1.98 V, and a gate exceeds 1.98 V over its body only while its
+       channel is inverted
+     - the top_switch bench drives the cell from the stage's logic and
+       bias cell and prints the worst device over three periods, rows
+       switch_stress and switch_gate_body at tt, ss and ff and at every
+       crossing (make crossings): @T5@. The gain and stage decks do not
+       print it; they run the same cell at the same corners
+   * - the copy's bottom-plate switches and this stage's input switches
+       differ
+     - minor
+     - the copy stands for the next stage's input, which this stage's
+       amplifier drives: its switches are nfet lvt 4 um and pfet lvt
+       32 x 0.35 um, flat within 10% over the swing. This stage's input
+       switches, driven by the front end, keep nfet lvt 8 um and pfet
+       16 um, because the flat ones raised the output common-mode error at
+       ff to 12.2 mV (doc/failures.rst). Both use the same top_switch cell
+     - stage bench at ff, output_cm; gain bench at tt
+   * - the copy's top plates returned to an ideal source through 25 ohm
+     - minor
+     - the copy's vcmi comes from a second bias cell on the copy's own
+       supply, with its buffer and decoupling
+     - gain and stage benches; the copy's vcmi moves by about 2.5 mV at
+       its sampling edge at tt (hand run of the gain deck)

@@ -222,9 +222,8 @@ Bootstrapped switch did not cut the copy's kick
    copy's bottom-plate switch, whose resistance rose from 247 ohm at
    0.80 V to 467 ohm at 0.95 V, so the two sides took different shares.
    Bottom-plate switches of nfet lvt 4 um and pfet lvt 32 x 0.35 um, flat
-   within 10% over the swing, in the copy and in the array's input
-   switches, brought the kick to +0.004%. Hand runs of the gain deck at tt
-   and a DC sweep of the switches.
+   within 10% over the swing, brought the kick to +0.004%. Hand runs of
+   the gain deck at tt and a DC sweep of the switches.
 
 Time constant read off the middle of its window
    benches/top_switch.tcl read a plate's time constant as the offset at one
@@ -241,3 +240,24 @@ More amplifier current ran out of headroom
    its margin and at ff the dc gain fell to 74.5 and 70.0 dB. The current
    stays at 10 uA until the amplifier is redrawn. The ota bench at tt, ss
    and ff.
+
+Output common mode off at ss with larger Cs and Cf
+   Cs and Cf of 12 x 12 um raised the output common-mode error at ss from
+   10.4 to 15.6 mV in the gain deck, and to 15.7 mV in the stage bench,
+   against 10 mV. The error was largest at the first conversion and fell
+   over about fifteen: the top plates draw charge from vcmi at the start of
+   each phase 1, in proportion to their capacitance, and the 1 pF
+   decoupling let vcmi, and with it the amplifier's input common mode in
+   phase 2, sit off its value for many periods. A 5.4 pF decoupling
+   capacitor brought it to 7.4 mV. Hand runs of the gain deck at ss.
+
+Output common mode off at ff with flat input switches
+   The flat bottom-plate switches of nfet lvt 4 um and pfet lvt 32 x
+   0.35 um, put in the array's input switches as well as in the copy, took
+   the output common-mode error at ff from about 7 to 12.2 mV in the whole
+   run's stage bench. It grew over fifteen conversions and settled there,
+   the pace of the switched-capacitor common-mode loop. Each set of
+   switches took about 3 mV; the capacitor sizes, the top-plate switch
+   width and vcmi's decoupling did not move it, and neither did half-size
+   dummy pfets. The array went back to nfet lvt 8 um and pfet 16 um input
+   switches. Hand runs of the stage deck at ff.

@@ -169,8 +169,8 @@ Flat bottom-plate switches
    turn-off, and the held residue lost 0.11 mV of 160 mV. A bottom-plate
    switch of nfet lvt 4 um and pfet lvt 32 x 0.35 um has 292 to 290 ohm
    over the same range and 295 to 363 ohm from 0.6 to 1.2 V (DC sweep at
-   tt). With these in the copy and, so that the copy stays a copy, in
-   the array's input switches, a hand run of the gain deck at tt gives a
+   tt). With these in the copy and in the array's input switches, a
+   hand run of the gain deck at tt gives a
    held residue of -0.0248% and an own part of -0.0291%: the kick is
    +0.004%, within the budget of +-0.005%. An nfet lvt 8 um and pfet lvt
    48 x 0.35 um switch cut the kick as well (held -0.0337%, own
@@ -187,6 +187,36 @@ Flat bottom-plate switches
     ss and a dc gain of 74.5 and 70.0 dB at ff. Not kept: the current
     needs the amplifier redrawn with more headroom, which the slow-mode
     issue does once.
+11. Cs and Cf of 12 x 12 um (0.29 pF each), which section 5 of the plan
+    allows for noise, with the flat bottom-plate switches of attempt 9:
+    the gain bench's 30 samples at tt give -0.0997% to +0.0476% (mean
+    -0.026%, spread 0.0245% at one sigma; nominal held -0.0208% and own
+    part -0.0251%). The row is met, with 0.0003% to spare at the lower
+    end. The larger plates kick vcmi harder at the start of phase 1, and
+    the output common mode at ss rose from 10.4 to 15.6 mV (hand runs of
+    the gain deck at ss), past the 10 mV of output_cm. Kept, with
+    attempt 12.
+12. vcmi's decoupling from 1 pF to 5.4 pF (52 x 52 um MIM in the bias
+    cell), the second trial of doc/failures.rst, "Larger vcmi capacitor
+    held back", now that the copy's switch is bootstrapped: output common
+    mode at ss 7.4 mV in the gain deck (3.9 pF gave 8.3 mV), gain error
+    unchanged. Kept.
+13. The whole ``signoff run signoff/mdac.toml`` of attempts 11 and 12
+    gave a band of -0.1001% to +0.0472% and an output common-mode error
+    of 12.2 mV at ff, growing over the first fifteen conversions of the
+    stage bench. Hand runs of the stage deck at ff, each with one change
+    back, found it in the flat bottom-plate switches: 9.4 mV with the
+    array's input switches back to nfet lvt 8 um and pfet 16 um, 9.5 mV
+    with the copy's back, 12.6 mV with 11 x 11 um capacitors, 12.7 mV
+    with 2 um top-plate switches and 12.6 mV with vcmi's 1 pF. Half-size
+    dummy pfets on the bottom plates (12.1 mV) and a pfet lvt of 24 um
+    (11.1 mV) did not cure it. The array keeps its input switches of
+    nfet lvt 8 um and pfet 16 um; the copy, which stands for the next
+    stage's input, keeps the flat ones, since that is where a resistance
+    that follows this stage's output turns into gain error. The top-plate
+    switches go to 2 um lvt, which takes the summing nodes' time constant
+    at ss from 0.99 to 0.68 ns and the copy's from 0.47 to 0.38 ns, with
+    the worst device at 1.79 V at ss and 1.934 V at ff.
 
 2 dc_gain at the fast_hot_low crossing
 ======================================

@@ -20,8 +20,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 320 -370 0 0 {name=MPU L=0.15 W=0.5 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 320 -250 0 0 {name=MPB L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -150 0 0 {name=MCAS L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -90 0 0 {name=MOFF L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -60 1 1 {name=MSP L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 60 1 0 {name=MSN L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -60 1 1 {name=MSP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 60 1 0 {name=MSN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 20 -430 20 -470 {lab=vdd}
 N 20 -370 20 -340 {lab=boost}
 N 20 -340 20 -300 {lab=boost}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 400 0 1 0 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 -60 0 1 {name=l217 sig_type=std_logic lab=mid2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -310 95 0 0 {name=CD model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} -310 125 1 0 {name=l216 sig_type=std_logic lab=vss}
-T {MSP, MSN 1.2 um lvt: a fifth of the plain switch's charge, tau 0.47 ns at ss with the gate boosted} -600 220 0 0 0.2 0.2 {}
+T {MSP, MSN 2 um lvt, gate boosted: tau 0.38 ns (copy) and 0.68 ns (summing nodes) at ss; the charge splits evenly where the bottom-plate switches are flat} -600 220 0 0 0.2 0.2 {}
 T {MCHG: charges CB to vdd while off, shut by the boosted gate while on} -600 250 0 0 0.2 0.2 {}
 T {CB 6 x 6 um (76 fF): about eight times the gate node, gate near vboot + 0.8 vdd} -600 280 0 0 0.2 0.2 {}
 T {MTOP: passes the boosted plate to the gate, n-well on the plate} -600 310 0 0 0.2 0.2 {}
