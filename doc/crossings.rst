@@ -11,9 +11,11 @@ configuration is crossings/mdac.toml, which holds the five corners below and
 the limits of signoff/mdac.limits.toml for the rows that those benches give.
 The amplifier is the extracted drawn core and every other block is
 schematic. The figures below come from one run of ``make crossings`` on
-this landing (top-plate switches of 16 um and no equalising switch; the
-drawn core with its output trunks clear of the inputs). Only the gain
-bench's figures moved from the run before, which had the equalising switch.
+commit 9d95984 (branch bootstrap before it landed): the bootstrapped top-plate
+switch of 2 um, Cs and Cf of 12 x 12 um, the next-stage copy's flat
+bottom-plate switches and vcmi's 5.4 pF decoupling. The top_switch bench
+joined the crossings in this run, with the rows switch_stress and
+switch_gate_body of the third review's finding T5.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +55,9 @@ bench's figures moved from the run before, which had the equalising switch.
 =========
 
 The table gives each figure at each crossing. A figure outside its limit is
-marked unmet.
+marked unmet. The two time constants are printed by the top_switch bench;
+their rows are judged at tt, ss and ff in signoff/mdac.toml and are given
+here without a row of the crossing configuration.
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +80,8 @@ marked unmet.
      - 60 or more
      - 85.0
      - 83.7
-     - 84.4
-     - 83.7
+     - 84.3
+     - 83.6
      - 85.5
    * - cm_phase_margin (ota), deg
      - 45 or more
@@ -95,28 +99,28 @@ marked unmet.
      - 56.7
    * - noise at 85 C (noise), uV rms
      - 200 or less
-     - 160.3
-     - 182.3
-     - 181.4
-     - 188.1
-     - 155.8
+     - 149.7
+     - 169.8
+     - 169.0
+     - 175.5
+     - 145.3
    * - startup (bias), us
      - 10 or less
-     - 0.044
-     - 0.028
-     - 0.018
-     - 0.039
-     - 0.026
+     - 0.196
+     - 0.126
+     - 0.113
+     - 0.151
+     - 0.168
    * - threshold_high (comparator, nominal), mV
      - within 40
      - -2.9
      - -3.4
      - -2.9
      - -6.9
-     - -1.6
+     - -1.4
    * - threshold_low (comparator, nominal), mV
      - within 40
-     - 2.9
+     - 3.1
      - 3.1
      - 2.9
      - 6.9
@@ -130,18 +134,46 @@ marked unmet.
      - 0
    * - nominal gain error (gain), %
      - within 0.1
-     - -0.155 (unmet)
-     - -0.065
-     - -0.218 (unmet)
-     - 0.074
-     - -0.150 (unmet)
+     - -0.124 (unmet)
+     - -0.019
+     - -0.001
+     - 0.020
+     - -0.063
    * - output common mode (gain), mV
      - 10 or less
-     - 15.9 (unmet)
-     - 3.0
-     - 4.0
-     - 0.6
-     - 9.8
+     - 16.4 (unmet)
+     - 6.9
+     - 5.0
+     - 3.6
+     - 9.3
+   * - switch_stress (top_switch), V
+     - 1.98 or less
+     - 1.755
+     - 1.756
+     - 1.949
+     - 1.801
+     - 1.929
+   * - switch_gate_body (top_switch), V
+     - 0 or less
+     - -0.27
+     - -0.27
+     - -0.09
+     - -0.27
+     - -0.09
+   * - copy's time constant (top_switch), ns
+     - 0.5 or less at the three corners
+     - 0.421
+     - 0.298
+     - 0.268
+     - 0.298
+     - 0.373
+   * - summing nodes' time constant (top_switch), ns
+     - 1 or less at the three corners
+     - 0.833
+     - 0.573
+     - 0.446
+     - 0.573
+     - 0.641
 
 3 Open cases
 ============
@@ -150,9 +182,14 @@ Three cases miss a row at a crossing and are listed in signoff/pending.
 doc/open_rows.rst gives the analysis and the attempts for each.
 
 - At fast_hot_low the DC gain falls to 75.3 dB at the ends of the swing.
-- At slow_hot the output common mode ends 15.9 mV from vcm.
-- The nominal gain error of the four-conversion bench exceeds 0.1% at three
-  crossings, worst -0.218% at fast_cold. The 0.1% belongs to the mismatch
-  row at 3 sigma, so this is a design check of the crossing configuration
-  rather than a limit of the specification. The stage bench has not been
-  run at the crossings.
+- At slow_hot the output common mode ends 16.4 mV from vcm.
+- The nominal gain error of the four-conversion bench is -0.124% at
+  slow_hot, and within 0.1% at the other four crossings (three of them
+  missed it before the copy's bottom-plate switches were made flat). At
+  slow_hot this stage's own settling is the cause: the amplifier's
+  closed-loop bandwidth is lowest there, as at ss, where the own part is
+  about -0.15% in the gain deck. It needs the amplifier redrawn with more
+  current and headroom (doc/open_rows.rst, section 1, attempt 10). The
+  0.1% belongs to the mismatch row at 3 sigma, so this is a design check
+  of the crossing configuration rather than a limit of the specification.
+  The stage bench has not been run at the crossings.

@@ -59,7 +59,9 @@ The first review found seven major faults and three minor ones.
        at the same corner; the booster doublet is not modelled
      - row model_agreement (model bench, 8 conversions with residues from
        -0.5 to +0.5 V), at most 0.05% of span: 0.0042, 0.0456 and 0.0044%
-       at tt, ss and ff. At ss the transistor residue depends on the
+       at tt, ss and ff before the bootstrapped switch; 0.0053, 0.0322
+       and 0.0060% after it (whole run on commit 9d95984). At ss the
+       transistor residue depended on the
        previous conversion's residue by 1.16 mV per volt (a 12-conversion
        hand run at ss). About 0.6 mV/V is the next-stage copy's top plates,
        whose NMOS switches with about 0.1 V of overdrive do not finish
@@ -67,7 +69,10 @@ The first review found seven major faults and three minor ones.
        phase 1, sampled through input switches whose resistance follows the
        input. Ideal copy switches give 0.028% at ss. A coefficient on the
        previous residue in the model made the agreement worse (0.057%),
-       because the memory is not linear, so the model has no such term
+       because the memory is not linear, so the model has no such term.
+       Both causes were fixed in the circuit: the copy's bootstrapped
+       switch finishes its reset, and vcmi's decoupling of 5.4 pF halves
+       the kick at the start of phase 1
    * - R5 comparator-to-DAC path misses its window
      - major
      - ph1 falls at 22 ns, code register with a deadline, break-before-make
@@ -294,7 +299,12 @@ stands in signoff/pending.
      - the gain deck prints this stage's own output error at the end of
        phase 2 beside the held residue in every sample; Cs and Cf of
        12 x 12 um; the copy's kick cut by flat bottom-plate switches
-     - gain bench, 30 samples at tt, both figures printed: @T1@
+     - gain bench, 30 samples at tt, both figures printed: band -0.0796% to +0.0331%
+       (mean -0.023%, 3 sigma 0.056%), nominal held residue -0.0197% and
+       own part -0.0286% (whole ``signoff run signoff/mdac.toml`` on
+       commit 9d95984). The own part stays above the plan's budget of
+       -0.008%: it is the amplifier's settling, and more current needs the
+       amplifier redrawn (doc/open_rows.rst, section 1, attempt 10)
    * - T3 a slow top-plate edge cannot cut the kick at 20 MS/s
      - major
      - no slow edge: the bootstrapped switch turns off within about
@@ -315,7 +325,9 @@ stands in signoff/pending.
      - the top_switch bench drives the cell from the stage's logic and
        bias cell and prints the worst device over three periods, rows
        switch_stress and switch_gate_body at tt, ss and ff and at every
-       crossing (make crossings): @T5@. The gain and stage decks do not
+       crossing (make crossings): worst 1.866, 1.792 and 1.934 V at tt, ss
+       and ff (whole run on commit 9d95984) and 1.949 V at fast_cold
+       (make crossings on the same commit); gate over body at most -0.09 V. The gain and stage decks do not
        print it; they run the same cell at the same corners
    * - the copy's bottom-plate switches and this stage's input switches
        differ

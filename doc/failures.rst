@@ -202,7 +202,11 @@ Larger vcmi capacitor held back
    top-plate switches, whose memory is larger, the agreement went from
    0.0456 to 0.0474% at ss and the model's residue error from 0.040 to
    0.043% at tt. vcmi keeps 1 pF until the bootstrapped top-plate switch is
-   in, and then the capacitor is tried again.
+   in, and then the capacitor is tried again. It was: with the
+   bootstrapped switch, 5.4 pF went in against the output common mode at
+   ss (below, "Output common mode off at ss with larger Cs and Cf"), and
+   the model agreement at ss is 0.032% in the whole run on commit
+   9d95984.
 
 Pass pfet overstressed by phase-edge coupling at ff
    In the second cut of top_switch the pass pfet's pull-up and pull-down

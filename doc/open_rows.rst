@@ -13,8 +13,11 @@ every run.
 ===============
 
 Limit: interstage gain error within -0.1% to +0.1% as mean and 3 sigma over
-30 samples at tt. Figure: -0.183% to -0.009% (mean -0.096%, 3 sigma
-0.087%), whole ``signoff run signoff/mdac.toml`` of this landing. The same
+30 samples at tt. Met since attempt 13: -0.0796% to +0.0331% (mean
+-0.023%, 3 sigma 0.056%), whole ``signoff run signoff/mdac.toml`` on commit
+9d95984. The rest of this section keeps the record of how it was reached.
+Before the bootstrapped switch the figure was -0.183% to -0.009% (mean
+-0.096%, 3 sigma 0.087%), whole run of the landing before. The same
 design gave -0.162% to -0.025% in the run before, made on another machine
 image. The comparator rows moved too, and the comparator bench of the
 earlier commit, rerun here with 30 samples, gives the new comparator band
