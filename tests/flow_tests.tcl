@@ -120,13 +120,6 @@ check run_no_log_fails {$status != 0 && ![dict exists $figures violations]}
 
 # The DEF and SPEF inputs are written here because layout and extraction
 # files are never committed.
-proc write_input {name text} {
-    set path [file join $::scratch $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
 
 # Components are {instance cell x ?source?}, nets map a net to its pins
 proc write_def {name components {nets {}}} {
@@ -148,12 +141,12 @@ proc write_def {name components {nets {}}} {
         append text "END NETS\n"
     }
     append text "END DESIGN\n"
-    return [write_input $name $text]
+    return [write_scratch $name $text]
 }
 
 # The *CAP lines of net y add to its total only for an output_cap of 0.0020
 proc write_spef {name output_cap} {
-    return [write_input $name [string map [list @OUTPUT_CAP@ $output_cap] {*SPEF "ieee 1481-1999"
+    return [write_scratch $name [string map [list @OUTPUT_CAP@ $output_cap] {*SPEF "ieee 1481-1999"
 *DESIGN "mdac_logic"
 *DIVIDER /
 *DELIMITER :

@@ -35,6 +35,16 @@ proc check {name condition} {
     }
 }
 
+# Writes a test input into the file's scratch folder ($::scratch) and
+# returns its path
+proc write_scratch {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 proc near {value expected tolerance} {
     return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
 }

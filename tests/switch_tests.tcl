@@ -24,13 +24,6 @@ XMX gate boost
 .ends top_switch
 }
 
-proc write_file {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
 
 # Plate offset from vcmi after the kick at 8 ns into a period: 0.25 V,
 # falling with the time constant given for that period.
@@ -86,7 +79,7 @@ proc waves {name args} {
         if {[dict get $o garble] && $i == 5000} { lset row 3 "1.2.3" }
         lappend lines [join $row " "]
     }
-    return [write_file $name.txt "[join $lines \n]\n"]
+    return [write_scratch $name.txt "[join $lines \n]\n"]
 }
 
 proc run_switch {waves netlist} {
@@ -99,7 +92,7 @@ proc run_switch {waves netlist} {
     return [list $status $figures]
 }
 
-set netlist [write_file cells.spice $cell]
+set netlist [write_scratch cells.spice $cell]
 
 # --------------------------------------------------------------------------
 # Known answers
@@ -147,7 +140,7 @@ lassign [run_switch [file join $scratch absent.txt] $netlist] status figures
 check switch_rejects_absent_table {$status != 0 && ![dict exists $figures stress_v]}
 lassign [run_switch $base [file join $scratch absent.spice]] status figures
 check switch_rejects_absent_netlist {$status != 0 && ![dict exists $figures stress_v]}
-lassign [run_switch $base [write_file other.spice ".subckt other a b\nR1 a b 1\n.ends other\n"]] status figures
+lassign [run_switch $base [write_scratch other.spice ".subckt other a b\nR1 a b 1\n.ends other\n"]] status figures
 check switch_rejects_no_cell {$status != 0 && ![dict exists $figures stress_v]}
 
 file delete -force $scratch
