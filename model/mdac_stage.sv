@@ -241,7 +241,7 @@ module mdac_stage_model #(
 
     // Index 0 is the +threshold comparator, index 1 the -threshold one
     logic [1:0] q, done;
-    int         round [0:1];
+    int         round = 0;    // both comparators share the clock's rounds
 
     assign q_hi    = q[0];
     assign done_hi = done[0];
@@ -251,37 +251,33 @@ module mdac_stage_model #(
     initial begin
         q = 2'b00;
         done = 2'b00;
-        round[0] = 0;
-        round[1] = 0;
     end
 
     always @(posedge comp_clk) begin
         real overdrive_hi, overdrive_lo;
-        round[0]++;
-        round[1]++;
+        round++;
         overdrive_hi = vin - (THRESHOLD + offset_hi);
         overdrive_lo = (-THRESHOLD + offset_lo) - vin;
         if (overdrive_hi != 0.0) fork
-            decide(0, round[0], overdrive_hi > 0, decision_ns(overdrive_hi));
+            decide(0, round, overdrive_hi > 0, decision_ns(overdrive_hi));
         join_none
         if (overdrive_lo != 0.0) fork
-            decide(1, round[1], overdrive_lo > 0, decision_ns(overdrive_lo));
+            decide(1, round, overdrive_lo > 0, decision_ns(overdrive_lo));
         join_none
     end
 
     always @(negedge comp_clk) begin
-        round[0]++;
-        round[1]++;
+        round++;
         done = 2'b00;
     end
 
     // A decision still running when its round has moved on is dropped
     task automatic decide(input int side, input int ticket, input logic value, input real delay_ns);
         #(delay_ns);
-        if (ticket != round[side]) return;
+        if (ticket != round) return;
         done[side] = 1'b1;
         #(comp_q_ns);
-        if (ticket != round[side]) return;
+        if (ticket != round) return;
         q[side] = value;
     endtask
 
