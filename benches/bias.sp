@@ -7,8 +7,8 @@ bias start-up under fast and slow supply ramps
 vfast vddf 0 pwl(0 0 100n {vdd})
 vslow vdds 0 pwl(0 0 5u {vdd})
 
-xfast vddf 0 ibf vcmif bias
-xslow vdds 0 ibs vcmis bias
+xfast vddf 0 ibf vcmif 0 bias
+xslow vdds 0 ibs vcmis 0 bias
 
 * ota reference diodes
 vsensef ibf ibf_d 0

@@ -13,7 +13,7 @@ Vdd    vdd   0     {vdd}
 Vss    vss   0     0
 Vcm    vcm   0     {vcm}
 
-xbias  vdd vss ibias vcmi bias
+xbias  vdd vss ibias vcmi vss bias
 
 Xdut vdd vss snp snn outp outn cmc cmbias ibias ota
 

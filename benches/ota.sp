@@ -43,7 +43,7 @@ Vss    vss      0        0
 Vcm    vcm      0        {vcm}
 Vota   vdd      vdd_ota  0
 
-xbias  vdd vss ibias vcmi bias
+xbias  vdd vss ibias vcmi vss bias
 
 * --------------------------------------------------------------------------
 * Amplifier under test, amplify phase
@@ -104,7 +104,7 @@ Iprp   0    xdut.refp  dc 0 ac 0
 
 * Cf and the next stage are away, C1 is being refreshed, the inputs sit at
 * vcmi and the ph1 transmission gate shorts the outputs.
-xbias1 vdd vss ibias1 vcmi1 bias
+xbias1 vdd vss ibias1 vcmi1 vss bias
 Xph1   vdd vss vcmi1 vcmi1 outp1 outn1 cmc1 cmbias1 ibias1 ota
 
 XSn1   outp1 vdd outn1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

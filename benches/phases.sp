@@ -48,7 +48,7 @@ xdut vdd vss ph1_in ph2_in rst_n q_hi done_hi q_lo done_lo ph1 ph1_b ph1e
 
 * ph1e drives the bootstrapped top-plate switches, whose gates are the
 * sampling edges. vcmi comes from the bias cell, as in the stage.
-xbias   vdd vss ib vcmi bias
+xbias   vdd vss ib vcmi vss bias
 xib     ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vcm_src vcm_s 0 0.9
 rvcm    vcm_s vcm 25

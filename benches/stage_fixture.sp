@@ -35,7 +35,7 @@ rrst rst_s rst_n 50
 * Stage
 * --------------------------------------------------------------------------
 
-xdut vdd 0 vinp vinn voutp voutn vrefp vrefn vrefp_lad vrefn_lad vcm ph1 ph2 rst_n d1 d0 mdac_stage
+xdut vdd 0 vinp vinn voutp voutn vrefp vrefn vrefp_lad vrefn_lad vcm ph1 ph2 rst_n d1 d0 0 mdac_stage
 
 * --------------------------------------------------------------------------
 * Next stage: phase logic, sampling network copy and code loads
@@ -57,7 +57,7 @@ xnext_logic vdd_next 0 ph2 ph1 rst_n 0 0 0 0
 * have a resistance flat within 10% over this stage's output swing, so its
 * top plates' charge splits alike on both sides. This stage's own input
 * switches keep nfet lvt 8 um and pfet 16 um (doc/design_review.rst).
-xnext_bias vdd_next 0 next_ib vnext bias
+xnext_bias vdd_next 0 next_ib vnext 0 bias
 xnext_ib   next_ib next_ib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnext_bnp voutp next_ph1    next_bp 0   sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnext_bpp voutp next_ph1_b  next_bp vdd_next sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -24,7 +24,7 @@ rrst rst_s rst_n  50
 xlogic vdd vss ph1_in ph2_in rst_n vss vss vss vss ph1 ph1_b ph1e ph1e_b ph2 ph2_b
 + comp_clk dp dp_b dz dz_b dm dm_b d1 d0 rst rst_b mdac_logic
 
-xbias vdd vss ib vcmi bias
+xbias vdd vss ib vcmi vss bias
 xib   ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * --------------------------------------------------------------------------

@@ -12,7 +12,7 @@ vcmi buffer loop, phase margin and unity-gain frequency
 vdd    vdd  0  {vdd}
 vcm    vcm  0  {vcm}
 
-xdut   vdd  0  ib_ota  vcmi  bias
+xdut   vdd  0  ib_ota  vcmi  0  bias
 vsense ib_ota ib_d 0
 xref   ib_d ib_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -2,13 +2,13 @@
 * mdac_stage.spice        first-stage 1.5-bit MDAC, gain 2
 * ==========================================================================
 
-.subckt mdac_stage vdd vss vinp vinn voutp voutn vrefp vrefn vrefp_lad vrefn_lad vcm ph1 ph2 rst_n d1 d0
+.subckt mdac_stage vdd vss vinp vinn voutp voutn vrefp vrefn vrefp_lad vrefn_lad vcm ph1 ph2 rst_n d1 d0 slow
 
 * --------------------------------------------------------------------------
 * Bias and amplifier
 * --------------------------------------------------------------------------
 
-xbias vdd vss ib_ota vcmi bias
+xbias vdd vss ib_ota vcmi slow bias
 * inp drives outn, so each summing node goes to the opposite input
 xota  vdd vss sumn sump voutp voutn cmc cmbias ib_ota ota
 xcmfb vdd vss voutp voutn cmc cmbias vcm ph1_s ph1_s_b ph2_s ph2_s_b rst rst_b cmfb

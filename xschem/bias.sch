@@ -120,6 +120,7 @@ C {iopin.sym} -420 -100 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -420 400 0 1 {name=p2 lab=vss}
 C {opin.sym} 900 80 0 0 {name=p3 lab=ib_ota}
 C {opin.sym} 1840 120 0 0 {name=p4 lab=vcmi}
+C {ipin.sym} -420 500 0 0 {name=p5 lab=slow}
 T {constant-gm bias with start-up, vcmi replica and buffer} -400 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 80 0 0 0 {name=M4 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 280 0 0 0 {name=M3 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
