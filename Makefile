@@ -115,7 +115,7 @@ crossings: netlists logic
 # Tables and plots from the last signoff runs in build/signoff. RUN names
 # that run in the text, for example RUN="signoff run on commit 1234abc".
 # gnuplot, rsvg-convert and ImageMagick come from Debian.
-DATASHEET_PNG := residue_transfer loop_gain noise_density converter_spectrum ota_schematic mdac_array_schematic
+DATASHEET_PNG := residue_error loop_gain noise_density converter_spectrum ota_schematic mdac_array_schematic
 
 datasheet:
 	@command -v gnuplot >/dev/null && command -v rsvg-convert >/dev/null && command -v convert >/dev/null || \

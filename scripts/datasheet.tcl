@@ -110,6 +110,7 @@ set sources {
     phases     "schematic, mapped logic"
     bias       "schematic"
     vcmi       "schematic"
+    top_switch "schematic top_switch with the bias cell and mapped logic, no amplifier"
     model      "model, parameters from the schematic and extracted ota"
     logic      "model and mapped logic in Icarus"
     flow       "routed logic, OpenROAD"
@@ -194,7 +195,8 @@ foreach row $rows {
         set source "extracted ota alone"
         set label "$name (drawn ota)"
     } else {
-        set source [expr {[dict exists $sources $bench] ? [dict get $sources $bench] : "drawn ota"}]
+        if {![dict exists $sources $bench]} { fail "no source named for the bench of $name" }
+        set source [dict get $sources $bench]
         if {[string match *area_um2 $figure]} {
             set bench layout
             set source "drawn ota, bounding box"
@@ -307,29 +309,45 @@ proc gnuplot {script} {
 
 set terminal "set terminal pngcairo size 800,500 font 'sans,10'"
 
-# Residue transfer at tt, from the stage run's conversions
-set conversions [file join $work residue_tt.txt]
-set channel [open $conversions w]
-set count 0
-foreach line [split [read_file [need_file [file join [run_folder stage tt] run.log]]] "\n"] {
-    if {[regexp {^conv\s+\S+\s+(\S+)\s+(\S+)} $line -> vin vres]} {
-        puts $channel "$vin $vres"
-        incr count
+# Residue error against the input at tt, ss and ff, from the conversions
+# of the stage runs, offset removed as the residue_error row takes it
+proc residue_error_file {corner vdd} {
+    set log [need_file [file join [run_folder stage $corner] run.log]]
+    set points {}
+    foreach line [split [read_file $log] "\n"] {
+        if {![regexp {^\s*conv\s} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 7} { fail "garbled line in $log: $line" }
+        lassign $words tag index vin vres d1 d0
+        set code [expr {$d1 > $vdd / 2.0 ? 1 : ($d0 > $vdd / 2.0 ? 0 : -1)}]
+        lappend points [list $vin [expr {$vres - (2.0 * $vin - $code * 0.5)}]]
     }
+    if {![llength $points]} { fail "no conversion in $log" }
+    set offset [expr {[tcl::mathop::+ {*}[lmap point $points { lindex $point 1 }]] / [llength $points]}]
+    set path [file join $::work residue_error_$corner.txt]
+    set channel [open $path w]
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point vin error
+        puts $channel [format "%.6f %.6f" $vin [expr {($error - $offset) * 100.0}]]
+    }
+    close $channel
+    return $path
 }
-close $channel
-if {$count == 0} { fail "no conversion in the stage run at tt" }
+
+lassign [lmap {corner vdd} {tt 1.8 ss 1.71 ff 1.89} { residue_error_file $corner $vdd }] error_tt error_ss error_ff
 gnuplot "$terminal
-set output '[file join $doc residue_transfer.png]'
+set output '[file join $doc residue_error.png]'
 set xlabel 'differential input (V)'
-set ylabel 'differential residue (V)'
+set ylabel 'residue error (% of span)'
 set grid
 set key top left
 set xrange \[-0.5:0.5\]
-set yrange \[-0.55:0.55\]
-ideal(x) = x > 0.125 ? 2*x - 0.5 : (x < -0.125 ? 2*x + 0.5 : 2*x)
-plot ideal(x) with lines lw 1 lc rgb '#888888' title 'ideal', \\
-     '$conversions' using 1:2 with points pt 7 ps 0.8 lc rgb '#0055aa' title 'stage at tt, extracted ota'
+set yrange \[-0.25:0.25\]
+set arrow from -0.5,0.2 to 0.5,0.2 nohead lc rgb '#aa0000' dt 2
+set arrow from -0.5,-0.2 to 0.5,-0.2 nohead lc rgb '#aa0000' dt 2
+plot '$error_tt' using 1:2 with linespoints pt 7 ps 0.7 lw 1 title 'tt', \\
+     '$error_ss' using 1:2 with linespoints pt 5 ps 0.7 lw 1 title 'ss', \\
+     '$error_ff' using 1:2 with linespoints pt 9 ps 0.7 lw 1 title 'ff'
 "
 
 # Loop gain and phase of the ota at the three corners
