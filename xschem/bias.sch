@@ -167,10 +167,10 @@ C {lab_pin.sym} 660 200 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l16 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 480 260 0 1 {name=l17 sig_type=std_logic lab=s}
 T {K = 4, four units} 440 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 300 330 0 0 {name=R1 W=1 L=20.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 330 0 0 {name=R1 W=1 L=20.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 280 330 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {fast mode: sets 10 uA, about 7 kohm,} 470 318 0 0 0.15 0.15 {}
-T {0.1 um short for the MSW on-resistance} 470 334 0 0 0.15 0.15 {}
+T {0.07 um short for the MSW on-resistance} 470 334 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -320 200 0 0 {name=MSN L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -170 200 0 0 {name=MST L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -300 100 0 0 {name=l19 sig_type=std_logic lab=st}
@@ -186,11 +186,11 @@ T {Unity-gain buffer} 1560 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 200 0 0 {name=MV L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 80 0 1 {name=l23 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1100 200 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 300 0 0 {name=RV W=0.35 L=24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 300 0 0 {name=RV W=0.35 L=23.85 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 250 0 1 {name=l25 sig_type=std_logic lab=rv}
 C {lab_pin.sym} 1080 300 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {input-pair Vgs replica} 1130 135 0 0 0.15 0.15 {}
-T {fast tail allowance, 0.2 V} 1120 326 0 0 0.15 0.15 {}
+T {fast tail allowance, 0.2 V, 0.15 um short for MRF} 1120 326 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 1 {name=MBD L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=MBO L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 0 0 0 {name=l27 sig_type=std_logic lab=vdd}
