@@ -276,8 +276,8 @@ C {lab_pin.sym} -940 530 0 1 {name=ls17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -980 500 0 0 {name=ls18 sig_type=std_logic lab=slow_n}
 C {lab_pin.sym} -940 500 0 1 {name=ls19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -620 450 0 1 {name=ls20 sig_type=std_logic lab=ng}
-T {passes nb in the slow mode} -930 330 0 0 0.15 0.15 {}
-T {holds the sink off in the fast mode} -930 540 0 0 0.15 0.15 {}
+T {passes nb in the slow mode, gate load only} -930 330 0 0 0.15 0.15 {}
+T {holds the sink off in the fast mode, minimum} -930 540 0 0 0.15 0.15 {}
 T {slow-mode sink, lvt for strength on a small nb load:} -760 480 0 0 0.15 0.15 {}
 T {15 to 50 times the pull-up at 65 nA, 0.7 pF of gate} -760 500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 300 420 0 0 {name=RS1 W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
@@ -293,7 +293,7 @@ T {shorts RS1 and RS2 in the fast mode, about 10 ohm} 460 500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 390 0 0 {name=MRF L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 390 0 0 {name=ls26 sig_type=std_logic lab=slow_n}
 C {lab_pin.sym} 1100 390 0 1 {name=ls27 sig_type=std_logic lab=vss}
-T {off in the slow mode} 1120 428 0 0 0.15 0.15 {}
+T {about 0.1 kohm against RV, off in the slow mode} 1120 428 0 0 0.15 0.15 {}
 N 1200 200 1200 120 {lab=vrep}
 N 1240 170 1240 120 {lab=vrep}
 N 1240 230 1240 260 {lab=rvs}
@@ -313,4 +313,4 @@ C {lab_pin.sym} 1240 470 0 1 {name=ls33 sig_type=std_logic lab=vss}
 T {slow replica: input pair's 21 nA/um} 1260 160 0 0 0.15 0.15 {}
 T {slow tail allowance, 4.3 R of the core:} 1370 290 0 0 0.15 0.15 {}
 T {0.2 V at tt, PTAT, resistor corner cancels} 1370 310 0 0 0.15 0.15 {}
-T {off in the fast mode} 1260 500 0 0 0.15 0.15 {}
+T {carries 65 nA, off in the fast mode} 1260 500 0 0 0.15 0.15 {}
