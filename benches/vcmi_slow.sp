@@ -43,8 +43,8 @@ cwire  vcmi 0    10f
 * The feedback wire of the unity-gain buffer lies inside the cell, so the
 * loop can't be cut from here. AC current into the replica node moves the
 * buffer input, and the loop gain follows from the closed-loop response H
-* as T = H / (1 - H). A hand-cut copy of the cell gave a margin 4 to 5 deg
-* lower, from the pair's common-mode path, which this method counts in.
+* as T = H / (1 - H). With slow high a hand-cut copy of the cell gave a
+* margin 0.7 deg lower at tt, ss and ff.
 iinj   0    xdut.vrep  dc 0 ac 1u
 
 .control
