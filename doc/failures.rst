@@ -265,3 +265,49 @@ Output common mode off at ff with flat input switches
    width and vcmi's decoupling did not move it, and neither did half-size
    dummy pfets. The array went back to nfet lvt 8 um and pfet 16 um input
    switches. Hand runs of the stage deck at ff.
+
+Slow bias read a wrong final current
+   With slow high, the reference current read 36 nA at tt at 150 us
+   against about 65 nA. Trapezoidal integration made the 65 nA diode current
+   ring between 20 and 110 nA from one step to the next. The slow bias deck
+   integrates with gear and averages each final value over 150 to 160 us.
+   Hand runs of benches/bias_slow.sp at tt.
+
+Slow start-up sink too weak from regular devices
+   A start-up sink of regular nfets, 1000 um wide at L = 1 um, gave a sink
+   over pull-up ratio of only 11.1 at fast_cold and fast_passives_high, and
+   its 4 pF of gate on nb slowed the slow reference to a time constant of
+   about 8 us, so a change of mode took 29 us at slow_hot. The sink is now
+   four lvt devices of 40 um at L = 1 um whose gates are switched onto nb
+   only in the slow mode: ratio 16 to 49 and a mode change of 15.4 us at
+   most. Shorter channels were tried and rejected, because at L = 0.5 and
+   0.25 um the devices carried only 0.59 and 0.20 of their W/L share; the
+   bench measures the sink instead of estimating it. The bias_slow bench at
+   the corners and crossings.
+
+Slow sink's probe sweep out of range
+   The sink probe swept 0 to 40 uA and missed fast_cold, where the sink
+   carries 47 uA. The sweep now runs to 100 uA, and a sink out of range
+   voids the run. The bias_slow bench at fast_cold.
+
+Separate slow replica feed cost 3.1 uW
+   A second mirror of twice the reference current fed the slow vcmi
+   replica, for about 3.1 uW in the bias cell at tt. One replica node with
+   switched fast and slow branches, fed by M6 alone, gives 2.90 uW.
+
+Slow tail allowance too small
+   With 800 um of res_high_po in the slow replica the tail allowance was
+   97 mV and the vcmi buffer's tail sat at 47 mV. The replica resistor is
+   now two units of 1540 um, 4.3 times the core resistor, for about 0.2 V
+   of tail allowance at tt that follows temperature and cancels the
+   resistor corner. The bias_slow bench.
+
+AC sweep of the slow vcmi bench stopped short
+   ngspice read "100M" as 100 milli, so the slow vcmi loop sweep ended far
+   below its unity-gain frequency. It is written 100Meg.
+
+Mode switches moved the fast bias
+   The switches added in series with the core resistor and the replica
+   moved the fast ib_ota by -0.6% and vcmi by +3 mV. R1 was trimmed from
+   21 to 20.93 um and RV from 24 to 23.85 um, which brings the fast figures
+   within 0.1% and 1 mV of their values before the slow mode.
