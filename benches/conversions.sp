@@ -2,6 +2,10 @@
 * conversions.sp        per-conversion samples and power of a stage run
 * ==========================================================================
 
+* KLU in place of the default Sparse solver takes a third less CPU time for
+* the same figures. A deck that runs .noise must not include this file,
+* since KLU breaks .noise.
+.options klu
 
 .control
 run

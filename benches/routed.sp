@@ -24,9 +24,6 @@ rinn vinn_s vinn 100
 .save v(xdut.ph1_s) v(xdut.xtop.gate) v(xdut.dp) v(xdut.dz) v(xdut.dm)
 .save v(xdut.xlogic.load_hi) v(xdut.xlogic.load_lo)
 
-* KLU in place of the default Sparse solver: a third less CPU time, same
-* figures to roundoff
-.options klu
 .tran 0.1n 305n
 
 .include conversions.sp

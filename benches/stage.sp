@@ -31,9 +31,6 @@ rinn vinn_s vinn 100
 .include ../spice/mdac_stage.spice
 .include stage_fixture.sp
 
-* KLU in place of the default Sparse solver: a third less CPU time, same
-* figures to roundoff
-.options klu
 .tran 0.1n 1305n
 
 .include conversions.sp
