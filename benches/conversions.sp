@@ -2,9 +2,9 @@
 * conversions.sp        per-conversion samples and power of a stage run
 * ==========================================================================
 
-* KLU in place of the default Sparse solver takes a third less CPU time for
-* the same figures. A deck that runs .noise must not include this file,
-* since KLU breaks .noise.
+* KLU in place of the default Sparse solver saves a quarter to a third of the
+* CPU time and moves no figure beyond numerical noise. A deck that runs .noise
+* must not include this file, since KLU breaks .noise.
 .options klu
 
 .control
