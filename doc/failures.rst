@@ -311,3 +311,31 @@ Mode switches moved the fast bias
    moved the fast ib_ota by -0.6% and vcmi by +3 mV. R1 was trimmed from
    21 to 20.93 um and RV from 24 to 23.85 um, which brings the fast figures
    within 0.1% and 1 mV of their values before the slow mode.
+
+Pair and tail out of margin at ss before the redraw
+   With the bias cell's slow-mode switches in place, the amplifier as it
+   was voided the ota bench at ss: the tail sat 0.2 mV short of its margin.
+   The input pair was widened from 40 to 72 um, which raised the tail, and
+   it now keeps 7 mV at ss. The ota bench at ss, schematic.
+
+Gain fell at ff with half as much current again
+   The first step to 1.5 times the core current gave a dc gain of 73.9 dB
+   at ff and 73.8 dB at fast_hot_low. A device listing at +0.5 V of
+   differential output showed MC4 in triode (vdsat 0.45 V against 0.17 V of
+   Vds). The PMOS cascodes went to 100 um at L = 0.35 um, which gave
+   81.7 dB at ff and 78.5 dB at fast_hot_low. The ota bench at ff and the
+   crossing, schematic.
+
+Boosters slower than the loop at ff
+   With the faster core the NMOS boosters' unity-gain frequency was only
+   1.29 times beta x GBW at ff. Wider booster input pairs and smaller
+   compensation capacitors (C1 and C2 from 6 x 6 to 4.5 x 4.5 um, C3 and
+   C4 from 10 x 10 to 7.5 x 7.5 um) brought it to 1.51. Widening the NMOS
+   boosters' folded cascodes MNA6/7 and MNB6/7 to 20 um later, for their
+   slow-mode margin, took it back to 1.47, and C1 and C2 went to 4 x 4 um
+   for 1.55. The ota bench at ff, schematic.
+
+Wider loads without their bias moved the output common mode
+   The loads ML1 and ML2 were widened to 360 um without scaling MB10, the
+   device that sets vpb, and the output common mode moved 32 mV off vcm.
+   The loads went back to 240 um. The ota bench at tt, schematic.
