@@ -339,3 +339,18 @@ Wider loads without their bias moved the output common mode
    The loads ML1 and ML2 were widened to 360 um without scaling MB10, the
    device that sets vpb, and the output common mode moved 32 mV off vcm.
    The loads went back to 240 um. The ota bench at tt, schematic.
+
+Bench resistors added noise to the slow estimate
+   The 1 Tohm resistors that hold the summing nodes and the CMFB's
+   converged relation in the noise decks added about 54 uV to a .noise band
+   that starts at 1 Hz, as the slow deck's must to reach below the 1/f
+   corner. They stand for no device of the stage, so they are marked
+   noisy=0 in the shared noise fixture. In the fast deck, whose band starts
+   at 1 kHz, they had added about 1.4 uV; the fast figure at tt moved from
+   164.416 to 164.407 uV. Hand runs of both noise decks at tt.
+
+Fast margins voided the slow noise runs
+   The first slow noise deck kept the fast deck's strong-inversion margins
+   (0.20 and 0.42 V), and every run voided with the loads 0.08 V and the
+   booster sinks 0.26 V short. The slow deck takes the slow amplifier
+   bench's margin of 0.1 V and its level windows.
