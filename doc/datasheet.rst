@@ -21,8 +21,12 @@ vcm or vrefn, so that the residue is
 A switched-capacitor CMFB holds the output common mode at vcm, and a
 constant-gm generator with its own start-up circuit biases every analog
 block. The residue drives the next stage's sampling network, which samples
-it at the end of phase 2. The stage draws 1.64 mW at the typical corner
-and needs no trim.
+it at the end of phase 2. The stage draws @POWER@ mW at the typical corner
+and needs no trim. The bias cell and the amplifier also have a 100 kS/s
+mode for the monitor's slow inputs, selected by the static input slow, in
+which their currents fall about 150 times and the amplifier runs in weak
+inversion (section 7). The stage at 100 kS/s is not built yet, so slow
+must be held low.
 
 2 Block diagram
 ===============
@@ -52,8 +56,10 @@ The blocks are listed in the table below.
    * - ota
      - NMOS-input telescopic cascode with four folded-cascode boosters, a
        third of the tail current under CMFB control, and MIM compensation
-       of the boosters. The core is drawn in Magic (layout/ota.tcl) and
-       every stage and amplifier bench simulates its C-only extraction.
+       of the boosters. In the slow mode the booster references come from
+       regular against lvt nfet diodes instead of resistors. The core is
+       drawn in Magic (layout/ota.tcl) and every stage and amplifier bench
+       simulates its C-only extraction.
    * - cmfb
      - switched-capacitor CMFB, C2 = 100 fF sensing and C1 = 25 fF
        refreshed in phase 1, reset with the outputs shorted while rst_n is
@@ -66,7 +72,9 @@ The blocks are listed in the table below.
        vcm +-62.5 mV, 0.5 pF on each tap against kickback
    * - bias
      - beta multiplier with a res_high_po resistor, start-up branch, and
-       the buffered input common mode vcmi
+       the buffered input common mode vcmi. In the slow mode a 0.65 Mohm
+       resistor is switched into the core, a stronger start-up sink onto
+       nb, and an lvt replica with a tail allowance into vcmi
    * - mdac_array
      - Cs and Cf of 12 x 12 um cap_mim_m3_1 each side, CMOS bottom-plate
        switches, DAC switches to vrefp, vcm and vrefn, feedback and
@@ -130,6 +138,12 @@ are per side unless stated.
      - output
      - 0 to vdd
      - stage code 00, 01, 10 for D = -1, 0, +1 (section 4)
+   * - slow
+     - input
+     - 0 to vdd, static
+     - high selects the 100 kS/s bias of the bias cell and amplifier
+       (section 7); must be held low, because the stage at 100 kS/s is not
+       built yet
 
 4 Timing
 ========
@@ -216,17 +230,19 @@ sampled kT/C is added to the amplifier's .noise in the amplify phase.
 
 .. include:: datasheet_table.rst
 
-Some rows are not run at every corner, and one is missed. Power is stated
-at the typical corner only, as the specification states it. The 30-sample
-rows (gain_mismatch, threshold_high, threshold_low) run at tt only. The
-logic rows run once with no corner: the logic bench and reset test run in
+Some rows are not run at every corner. Power is stated at the typical
+corner only, as the specification states it. The 30-sample rows
+(gain_mismatch, threshold_high, threshold_low) run at tt only. The logic
+rows run once with no corner: the logic bench and reset test run in
 Icarus, and the flow times its own slow and fast corners. The routed rows
 run at ss and ff, where the routed logic is slowest and its edges fastest.
-gain_mismatch is missed. Analysis and three attempts show it out of reach
-in this architecture (doc/open_rows.rst, section 1). The crossing corners
-are run outside CI by ``make crossings`` (doc/crossings.rst), and three of
-their figures stay open in signoff/pending with their analysis in
-doc/open_rows.rst.
+The rows whose names begin with slow are the 100 kS/s mode's (section 7);
+slow_bias_current, slow_gm_id and slow_core_power are judged at tt only,
+because a weak-inversion constant-gm reference moves with Vt and the
+resistor corners, which slow_bias_ratio covers at every corner. The
+crossing corners are run outside CI by ``make crossings``
+(doc/crossings.rst), and the figures of theirs that miss stay open in
+signoff/pending with their analysis in doc/open_rows.rst.
 
 6 Typical curves
 ================
@@ -258,7 +274,42 @@ shown below.
 
 .. image:: converter_spectrum.png
 
-7 Model
+7 Amplifier and bias in both modes
+==================================
+
+The static input slow selects one of two bias modes of the bias cell and
+the amplifier. In the fast mode (slow low) the stage runs at 20 MS/s with
+the figures of section 5. In the slow mode (slow high), meant for 100 kS/s,
+the bias cell switches a 0.65 Mohm res_high_po resistor into its core, so
+the reference falls from 9.8 uA to a design value of 65 nA at tt, and every
+current of the amplifier follows it down about 150 times. The amplifier's
+input pair, cascodes and boosters then run in weak inversion. The levels
+that the fast mode sets as a current through a resistor do not scale, so
+the slow mode has its own:
+
+- the booster references refp and refn come from a regular nfet diode
+  against an lvt nfet diode, whose difference holds within a few tens of
+  millivolts over process and temperature, instead of R1 and R2;
+- vcmi comes from an lvt replica of the input pair with a tail allowance
+  of a resistor 4.3 times the core resistor, about 0.2 V and PTAT;
+- a start-up sink of four lvt devices is switched onto nb beside XMSN, so
+  that the start-up branch lets go of the weaker reference;
+- a diode switched in beside the amplifier's reference diode takes a third
+  of ib_ota, which sets the amplifier's slow power.
+
+slow may change only while rst_n is low. The table below gives the
+amplifier's figures in both modes at tt, ss and ff, from the ota and
+ota_slow benches of the run named in section 5 (schematic blocks,
+extracted ota).
+
+@MODES_TABLE@
+
+The bias cell's slow mode is given in the table below, from the bias_slow
+bench of the same run (schematic).
+
+@BIAS_TABLE@
+
+8 Model
 =======
 
 The real-number model model/mdac_stage.sv (module mdac_stage_model) is the
@@ -317,7 +368,7 @@ on the previous conversion's residue at ss (about 1 mV per volt), which
 the model has no memory for, and this sets most of the agreement at ss.
 The regeneration constant tau_c is a nominal 0.05 ns, with only t0 fitted.
 
-8 Logic
+9 Logic
 =======
 
 The logic rtl/mdac_logic.sv is mapped to sky130_fd_sc_hd cells by Yosys
@@ -348,8 +399,8 @@ loop between the phase drivers at the ph2_late input of the ph1e gate:
 the gap from phase 2 off to phase 1 on. The routed bench measures it on
 transistors instead (row routed_phase_gap).
 
-9 Layout and schematics
-=======================
+10 Layout and schematics
+========================
 
 The amplifier core is drawn by layout/ota.tcl in Magic as a symmetric core:
 the input pair is a common-centroid quad, the loads and cascodes are
@@ -367,7 +418,7 @@ xschem by ``make datasheet``, are shown below.
 
 .. image:: mdac_array_schematic.png
 
-10 Verification
+11 Verification
 ===============
 
 CI runs .ci/run on every landing. It builds the netlists, the mapped and
@@ -375,8 +426,7 @@ the routed logic and the drawn core from source, runs the project's tests
 of its own measurements (tests/), and then ``signoff run`` on
 signoff/mdac.toml and signoff/ota.toml. signoff holds each row to the
 locked limits, runs the faults below on copies of the project, and
-prints its verdict last. Only SIGNOFF PASS is signed off. The stage ends
-SIGNOFF OPEN, because gain_mismatch stays open.
+prints its verdict last. Only SIGNOFF PASS is signed off.
 
 Each planted fault is a patch that a designer could have made, and each
 must turn a passing row into a failing one. The table below lists them.
@@ -393,11 +443,15 @@ must turn a passing row into a failing one. The table below lists them.
      - output_cm_reset (gain bench)
    * - tests/faults/booster_reference.patch
      - the resistor that sets the PMOS boosters' reference drawn 71 um long
-       instead of 28.5 um
+       instead of its design length
      - model_residue (model bench)
    * - tests/faults/logic_select_gate.patch
      - the DAC decoder gated by the bench ph2 instead of the rebuilt ph2
      - logic_bench (logic bench)
+   * - tests/faults/slow_refp_fast_path.patch
+     - the switch that opens refp's fast resistor path in the slow mode
+       tied on, so refp stays a few millivolts below vdd
+     - slow_headroom (ota_slow bench)
    * - tests/faults/layout_shared_gate_track.patch
      - the boosted cascode gates gna and gnb drawn on one shared track,
        which shorts them
