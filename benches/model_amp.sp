@@ -15,7 +15,7 @@ Vcm    vcm   0     {vcm}
 
 xbias  vdd vss ibias vcmi vss bias
 
-Xdut vdd vss snp snn outp outn cmc cmbias ibias ota
+Xdut vdd vss snp snn outp outn cmc cmbias ibias vss ota
 
 * --------------------------------------------------------------------------
 * Amplify-phase network

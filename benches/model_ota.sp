@@ -19,7 +19,7 @@ xbias  vdd vss ibias vcmi vss bias
 * Amplifier in the amplify phase, loop open at DC
 * --------------------------------------------------------------------------
 
-Xdut vdd vss gp gn outp outn cmc cmbias ibias ota
+Xdut vdd vss gp gn outp outn cmc cmbias ibias vss ota
 
 * At DC the summing nodes sit at vcmi, so the ota gates are tied to vcmi
 * plus the swept offset and the loop is open. Only DC sweeps are run, so

@@ -13,8 +13,8 @@ gain-boosted ota, dc gain and loop margins
 
 * Gate capacitance copied onto the broken loops: cgg of M1 and of MT3 in
 * the tt schematic operating point. A layout run keeps these values.
-.param cgate_in  = 58f
-.param cgate_cmc = 133f
+.param cgate_in  = 89f
+.param cgate_cmc = 200f
 
 * Headroom margins: vdsat of the device in the ss schematic run plus 50 mV.
 * ss has the least headroom, and tt and ff keep over 50 mV above their own
@@ -49,7 +49,7 @@ xbias  vdd vss ibias vcmi vss bias
 * Amplifier under test, amplify phase
 * --------------------------------------------------------------------------
 
-Xdut vdd_ota vss gp gn outp outn cmc cmbias ibias ota
+Xdut vdd_ota vss gp gn outp outn cmc cmbias ibias vss ota
 
 * The differential loop is broken at the ota gates: 1 GH passes DC, 1 F
 * injects the AC, and Cdp, Cdn copy the gate capacitance onto the summing nodes.
@@ -105,7 +105,7 @@ Iprp   0    xdut.refp  dc 0 ac 0
 * Cf and the next stage are away, C1 is being refreshed, the inputs sit at
 * vcmi and the ph1 transmission gate shorts the outputs.
 xbias1 vdd vss ibias1 vcmi1 vss bias
-Xph1   vdd vss vcmi1 vcmi1 outp1 outn1 cmc1 cmbias1 ibias1 ota
+Xph1   vdd vss vcmi1 vcmi1 outp1 outn1 cmc1 cmbias1 ibias1 vss ota
 
 XSn1   outp1 vdd outn1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSp1   outp1 vss outn1 vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

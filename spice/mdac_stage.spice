@@ -10,7 +10,7 @@
 
 xbias vdd vss ib_ota vcmi slow bias
 * inp drives outn, so each summing node goes to the opposite input
-xota  vdd vss sumn sump voutp voutn cmc cmbias ib_ota ota
+xota  vdd vss sumn sump voutp voutn cmc cmbias ib_ota slow ota
 xcmfb vdd vss voutp voutn cmc cmbias vcm ph1_s ph1_s_b ph2_s ph2_s_b rst rst_b cmfb
 
 * --------------------------------------------------------------------------

@@ -26,16 +26,16 @@ C {sky130_fd_pr/nfet_01v8.sym} -150 500 0 0 {name=MT3A L=1 W=5.85 nf=2 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} -330 500 0 0 {name=MT3B L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 150 500 0 1 {name=MT3C L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 330 500 0 1 {name=MT3D L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -60 0 0 {name=M1 L=0.25 W=40 nf=4 mult=1 ad=5.8 pd=41.16 as=8.7 ps=61.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -60 0 1 {name=M2 L=0.25 W=40 nf=4 mult=1 ad=5.8 pd=41.16 as=8.7 ps=61.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -220 0 0 {name=MC1 L=0.3 W=48 nf=4 mult=1 ad=6.96 pd=49.16 as=10.44 ps=73.74 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -220 0 1 {name=MC2 L=0.3 W=48 nf=4 mult=1 ad=6.96 pd=49.16 as=10.44 ps=73.74 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -60 0 0 {name=M1 L=0.25 W=72 nf=8 mult=1 ad=10.44 pd=74.32 as=13.05 ps=92.9 nrd=0.0322 nrs=0.0322 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -60 0 1 {name=M2 L=0.25 W=72 nf=8 mult=1 ad=10.44 pd=74.32 as=13.05 ps=92.9 nrd=0.0322 nrs=0.0322 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -220 0 0 {name=MC1 L=0.3 W=64 nf=4 mult=1 ad=9.28 pd=65.16 as=13.92 ps=97.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -220 0 1 {name=MC2 L=0.3 W=64 nf=4 mult=1 ad=9.28 pd=65.16 as=13.92 ps=97.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -400 0 0 {name=MC3 L=0.5 W=60 nf=4 mult=1 ad=8.7 pd=61.16 as=13.05 ps=91.74 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 1 {name=MC4 L=0.5 W=60 nf=4 mult=1 ad=8.7 pd=61.16 as=13.05 ps=91.74 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -560 0 0 {name=ML1 L=1 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0.0018 nrs=0.0018 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -560 0 1 {name=ML2 L=1 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0.0018 nrs=0.0018 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -280 0 1 {name=CL1 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -280 0 0 {name=CL2 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -560 0 0 {name=ML1 L=1 W=240 nf=1 mult=1 ad=69.6 pd=480.58 as=69.6 ps=480.58 nrd=0.0012 nrs=0.0012 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -560 0 1 {name=ML2 L=1 W=240 nf=1 mult=1 ad=69.6 pd=480.58 as=69.6 ps=480.58 nrd=0.0012 nrs=0.0012 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -280 0 1 {name=CL1 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -280 0 0 {name=CL2 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -3680 -350 0 0 {name=MB1 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -3680 0 0 0 {name=MB2 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -3460 -350 0 0 {name=MB3 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -50,10 +50,10 @@ C {sky130_fd_pr/nfet_01v8.sym} -2140 0 0 0 {name=MB11 L=1 W=2 nf=1 mult=1 ad=0.5
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -3240 -350 0 0 {name=MB12 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1920 -350 0 0 {name=MB13 L=1 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1920 -200 0 0 {name=MB14 L=0.5 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1920 -50 0 0 {name=MB15A L=0.25 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1680 -50 0 1 {name=MB15B L=0.25 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1920 -50 0 0 {name=MB15A L=0.25 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1680 -50 0 1 {name=MB15B L=0.25 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1920 100 0 0 {name=MB16A L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1750 100 0 0 {name=MB16B L=1 W=5.265 nf=2 mult=1 ad=0.7634 pd=5.845 as=1.5268 ps=11.69 nrd=0.1102 nrs=0.1102 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1750 100 0 0 {name=MB16B L=1 W=5.46 nf=2 mult=1 ad=0.7917 pd=6.04 as=1.5834 ps=12.08 nrd=0.1062 nrs=0.1062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1520 100 0 0 {name=MB17 L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -2580 -350 0 0 {name=MB20 L=1.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -2580 0 0 0 {name=MB21 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -61,76 +61,76 @@ C {sky130_fd_pr/nfet_01v8.sym} -3020 0 0 0 {name=MB18 L=2 W=0.6 nf=1 mult=1 ad=0
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -3020 -350 0 0 {name=MB19 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -2340 -350 0 0 {name=R1 W=0.35 L=28.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} -3220 -150 0 0 {name=R2 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -940 60 0 0 {name=MNA1 L=1 W=16 nf=2 mult=1 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1040 210 0 0 {name=MNA2 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 210 0 1 {name=MNA3 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 510 0 1 {name=MNA4 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -640 510 0 0 {name=MNA5 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 360 0 1 {name=MNA6 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -640 360 0 0 {name=MNA7 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -940 60 0 0 {name=MNA1 L=1 W=24 nf=2 mult=1 ad=3.48 pd=24.58 as=6.96 ps=49.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1040 210 0 0 {name=MNA2 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 210 0 1 {name=MNA3 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 510 0 1 {name=MNA4 L=2 W=2.6 nf=1 mult=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -640 510 0 0 {name=MNA5 L=2 W=2.6 nf=1 mult=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 360 0 1 {name=MNA6 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -640 360 0 0 {name=MNA7 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 60 0 1 {name=MNA8 L=1.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -640 60 0 0 {name=MNA9 L=1.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -550 130 2 0 {name=C1 W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 60 0 1 {name=MNB1 L=1 W=16 nf=2 mult=1 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 210 0 1 {name=MNB2 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 210 0 0 {name=MNB3 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 510 0 0 {name=MNB4 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 640 510 0 1 {name=MNB5 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MNB6 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 640 360 0 1 {name=MNB7 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -550 130 2 0 {name=C1 W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 60 0 1 {name=MNB1 L=1 W=24 nf=2 mult=1 ad=3.48 pd=24.58 as=6.96 ps=49.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 210 0 1 {name=MNB2 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 210 0 0 {name=MNB3 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 510 0 0 {name=MNB4 L=2 W=2.6 nf=1 mult=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 510 0 1 {name=MNB5 L=2 W=2.6 nf=1 mult=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MNB6 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 360 0 1 {name=MNB7 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 60 0 0 {name=MNB8 L=1.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 60 0 1 {name=MNB9 L=1.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 130 2 1 {name=C2 W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -940 -220 0 0 {name=MPA1 L=1 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1040 -370 0 0 {name=MPA2 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -800 -370 0 1 {name=MPA3 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 -670 0 1 {name=MPA4 L=1.5 W=24 nf=2 mult=1 ad=3.48 pd=24.58 as=6.96 ps=49.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -640 -670 0 0 {name=MPA5 L=1.5 W=24 nf=2 mult=1 ad=3.48 pd=24.58 as=6.96 ps=49.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 -520 0 1 {name=MPA6 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -640 -520 0 0 {name=MPA7 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 130 2 1 {name=C2 W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -940 -220 0 0 {name=MPA1 L=1 W=12 nf=2 mult=1 ad=1.74 pd=12.58 as=3.48 ps=25.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1040 -370 0 0 {name=MPA2 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 -370 0 1 {name=MPA3 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 -670 0 1 {name=MPA4 L=1.5 W=30 nf=2 mult=1 ad=4.35 pd=30.58 as=8.7 ps=61.16 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -640 -670 0 0 {name=MPA5 L=1.5 W=30 nf=2 mult=1 ad=4.35 pd=30.58 as=8.7 ps=61.16 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 -520 0 1 {name=MPA6 L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -640 -520 0 0 {name=MPA7 L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 -220 0 1 {name=MPA8 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -640 -220 0 0 {name=MPA9 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -550 -290 0 0 {name=C3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 940 -220 0 1 {name=MPB1 L=1 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -370 0 1 {name=MPB2 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -370 0 0 {name=MPB3 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -670 0 0 {name=MPB4 L=1.5 W=24 nf=2 mult=1 ad=3.48 pd=24.58 as=6.96 ps=49.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -670 0 1 {name=MPB5 L=1.5 W=24 nf=2 mult=1 ad=3.48 pd=24.58 as=6.96 ps=49.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -520 0 0 {name=MPB6 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -520 0 1 {name=MPB7 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -550 -290 0 0 {name=C3 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 -220 0 1 {name=MPB1 L=1 W=12 nf=2 mult=1 ad=1.74 pd=12.58 as=3.48 ps=25.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -370 0 1 {name=MPB2 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -370 0 0 {name=MPB3 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -670 0 0 {name=MPB4 L=1.5 W=30 nf=2 mult=1 ad=4.35 pd=30.58 as=8.7 ps=61.16 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -670 0 1 {name=MPB5 L=1.5 W=30 nf=2 mult=1 ad=4.35 pd=30.58 as=8.7 ps=61.16 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -520 0 0 {name=MPB6 L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -520 0 1 {name=MPB7 L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -220 0 0 {name=MPB8 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -220 0 1 {name=MPB9 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -290 0 1 {name=C4 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {n booster tail, 40 uA} -910 82 0 0 0.2 0.2 {}
-T {low-gm sink, long} -1230 532 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -290 0 1 {name=C4 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {n booster tail, 60 uA} -910 82 0 0 0.2 0.2 {}
+T {sink, folded branch plus half tail} -1230 532 0 1 0.2 0.2 {}
 T {mirror, L 1.5 for gain} -1230 82 0 1 0.2 0.2 {}
-T {booster ugf about 150 MHz} -630 244 0 1 0.2 0.2 {}
-T {p booster tail, 40 uA} -910 -198 0 0 0.2 0.2 {}
-T {low-gm source, long} -1230 -648 0 1 0.2 0.2 {}
-T {booster ugf about 180 MHz} -630 -416 0 1 0.2 0.2 {}
-T {input pair, lvt at gm/Id 17} -270 -38 0 0 0.2 0.2 {}
-T {nmos cascode, wide for ff headroom} -270 -198 0 0 0.2 0.2 {}
+T {n booster ugf 1.5 x loop ugf} -630 244 0 1 0.2 0.2 {}
+T {p booster tail, 60 uA} -910 -198 0 0 0.2 0.2 {}
+T {source, folded branch plus half tail} -1230 -648 0 1 0.2 0.2 {}
+T {p booster ugf 1.5 x loop ugf} -630 -416 0 1 0.2 0.2 {}
+T {input pair, wide for tail headroom} -270 -38 0 0 0.2 0.2 {}
+T {nmos cascode, room at ff low swing} -270 -198 0 0 0.2 0.2 {}
 T {pmos cascode, lvt centres gpa} -270 -378 0 0 0.2 0.2 {}
 T {load, nf 1 to match MB13} -270 -538 0 0 0.2 0.2 {}
-T {2.1 pF load, sets noise bandwidth} -20 -345 0 1 0.2 0.2 {}
-T {n booster tail, 40 uA} 910 82 0 1 0.2 0.2 {}
-T {low-gm sink, long} 1230 532 0 0 0.2 0.2 {}
+T {1.6 pF load, sets noise bandwidth} -20 -345 0 1 0.2 0.2 {}
+T {n booster tail, 60 uA} 910 82 0 1 0.2 0.2 {}
+T {sink, folded branch plus half tail} 1230 532 0 0 0.2 0.2 {}
 T {mirror, L 1.5 for gain} 1230 82 0 0 0.2 0.2 {}
-T {booster ugf about 150 MHz} 630 244 0 0 0.2 0.2 {}
-T {p booster tail, 40 uA} 910 -198 0 1 0.2 0.2 {}
-T {low-gm source, long} 1230 -648 0 0 0.2 0.2 {}
-T {booster ugf about 180 MHz} 630 -416 0 0 0.2 0.2 {}
-T {input pair, lvt at gm/Id 17} 270 -38 0 1 0.2 0.2 {}
-T {nmos cascode, wide for ff headroom} 270 -198 0 1 0.2 0.2 {}
+T {n booster ugf 1.5 x loop ugf} 630 244 0 0 0.2 0.2 {}
+T {p booster tail, 60 uA} 910 -198 0 1 0.2 0.2 {}
+T {source, folded branch plus half tail} 1230 -648 0 0 0.2 0.2 {}
+T {p booster ugf 1.5 x loop ugf} 630 -416 0 0 0.2 0.2 {}
+T {input pair, wide for tail headroom} 270 -38 0 1 0.2 0.2 {}
+T {nmos cascode, room at ff low swing} 270 -198 0 1 0.2 0.2 {}
 T {pmos cascode, lvt centres gpa} 270 -378 0 1 0.2 0.2 {}
 T {load, nf 1 to match MB13} 270 -538 0 1 0.2 0.2 {}
-T {2.1 pF load, sets noise bandwidth} 20 -345 0 0 0.2 0.2 {}
-T {fixed tail unit, nf 2 to match MB16} -160 640 0 0 0.2 0.2 {}
+T {1.6 pF load, sets noise bandwidth} 20 -345 0 0 0.2 0.2 {}
+T {fixed tail unit, nf 2 to match MB16} -160 1160 0 0 0.2 0.2 {}
 T {bias diode, 10 uA from the bias cell} -3870 22 0 0 0.2 0.2 {}
 T {raises vcnb for sink headroom} -3430 22 0 0 0.2 0.2 {}
 T {sets bpaf for source headroom} -2770 -328 0 0 0.2 0.2 {}
-T {replica load, half of ML} -1890 -328 0 0 0.2 0.2 {}
-T {replica input, one M1 finger} -1890 -28 0 0 0.2 0.2 {}
+T {replica load, a sixth of ML} -1890 -328 0 0 0.2 0.2 {}
+T {replica input, a sixth of M1} -1890 -28 0 0 0.2 0.2 {}
 T {replica fixed tail} -1890 122 0 0 0.2 0.2 {}
 T {trimmed for refn current, out cm 0} -1720 122 0 0 0.2 0.2 {}
 T {replica cmfb tail} -1490 122 0 0 0.2 0.2 {}
@@ -141,7 +141,7 @@ T {refn above tail} -3190 -128 0 0 0.2 0.2 {}
 T {Bias} -3960 -520 0 0 0.5 0.5 {}
 T {Replica, sets cmbias} -1960 -520 0 0 0.5 0.5 {}
 T {Telescopic core} -150 -720 0 0 0.5 0.5 {}
-T {Tail, twelve units} -160 600 0 0 0.4 0.4 {}
+T {Tail, eighteen units} -160 1120 0 0 0.4 0.4 {}
 T {P booster A (gpa)} -1260 -800 0 0 0.4 0.4 {}
 T {N booster A (gna)} -1260 620 0 0 0.4 0.4 {}
 T {P booster B (gpb)} 700 -800 0 0 0.4 0.4 {}
@@ -260,7 +260,7 @@ C {lab_pin.sym} -2600 0 0 0 {name=l111 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -2560 -150 0 1 {name=l112 sig_type=std_logic lab=vpl}
 C {lab_pin.sym} -3260 -350 0 0 {name=l113 sig_type=std_logic lab=vpbb}
 C {lab_pin.sym} -3220 -250 0 1 {name=l114 sig_type=std_logic lab=refn}
-C {lab_pin.sym} -3220 -80 0 1 {name=l115 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -3220 -80 0 1 {name=l115 sig_type=std_logic lab=rn}
 C {lab_pin.sym} -3240 -150 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -2360 -350 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -2340 -280 0 1 {name=l118 sig_type=std_logic lab=refp}
@@ -616,8 +616,7 @@ N -3220 -410 -3220 -380 {lab=vdd}
 N -3220 -380 -3220 -350 {lab=vdd}
 N -3220 -320 -3220 -250 {lab=refn}
 N -3220 -250 -3220 -180 {lab=refn}
-N -3220 -120 -3220 -80 {lab=tail}
-N -2340 -410 -2340 -380 {lab=vdd}
+N -3220 -120 -3220 -80 {lab=rn}
 N -2340 -320 -2340 -280 {lab=refp}
 N -2340 -280 -2340 -230 {lab=refp}
 N -2380 -200 -2380 -140 {lab=vpbc}
@@ -681,3 +680,109 @@ N -1500 100 -1500 130 {lab=vss}
 N -1960 160 -1900 160 {lab=vss}
 N -1900 160 -1730 160 {lab=vss}
 N -1730 160 -1500 160 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -330 780 0 0 {name=MT1E L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -150 780 0 0 {name=MT1F L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 780 0 1 {name=MT2E L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 330 780 0 1 {name=MT2F L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -150 960 0 0 {name=MT3E L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 960 0 1 {name=MT3F L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -310 700 -310 750 {lab=tail}
+N -310 780 -310 810 {lab=vss}
+N -310 810 -310 840 {lab=vss}
+C {lab_pin.sym} -350 780 0 0 {name=l901 sig_type=std_logic lab=ibias}
+N -130 700 -130 750 {lab=tail}
+N -130 780 -130 810 {lab=vss}
+N -130 810 -130 840 {lab=vss}
+C {lab_pin.sym} -170 780 0 0 {name=l902 sig_type=std_logic lab=ibias}
+N 130 700 130 750 {lab=tail}
+N 130 780 130 810 {lab=vss}
+N 130 810 130 840 {lab=vss}
+C {lab_pin.sym} 170 780 0 1 {name=l903 sig_type=std_logic lab=ibias}
+N 310 700 310 750 {lab=tail}
+N 310 780 310 810 {lab=vss}
+N 310 810 310 840 {lab=vss}
+C {lab_pin.sym} 350 780 0 1 {name=l904 sig_type=std_logic lab=ibias}
+N -310 700 -130 700 {lab=tail}
+N -130 700 0 700 {lab=tail}
+N 0 700 130 700 {lab=tail}
+N 130 700 310 700 {lab=tail}
+N -380 840 -310 840 {lab=vss}
+N -310 840 -130 840 {lab=vss}
+N -130 840 130 840 {lab=vss}
+N 130 840 310 840 {lab=vss}
+C {lab_pin.sym} -380 840 0 0 {name=l905 sig_type=std_logic lab=vss}
+N -130 880 -130 930 {lab=tail}
+N -130 960 -130 990 {lab=vss}
+N -130 990 -130 1020 {lab=vss}
+C {lab_pin.sym} -170 960 0 0 {name=l906 sig_type=std_logic lab=cmc}
+N 130 880 130 930 {lab=tail}
+N 130 960 130 990 {lab=vss}
+N 130 990 130 1020 {lab=vss}
+C {lab_pin.sym} 170 960 0 1 {name=l907 sig_type=std_logic lab=cmc}
+N -130 880 0 880 {lab=tail}
+N 0 880 130 880 {lab=tail}
+N -380 1020 -130 1020 {lab=vss}
+N -130 1020 130 1020 {lab=vss}
+C {lab_pin.sym} -380 1020 0 0 {name=l908 sig_type=std_logic lab=vss}
+N 0 420 0 700 {lab=tail}
+N 0 700 0 880 {lab=tail}
+C {ipin.sym} -4720 -230 0 0 {name=p10 lab=slow}
+N -4720 -230 -4620 -230 {lab=slow}
+C {sky130_fd_pr/pfet_01v8.sym} -4600 -300 0 0 {name=MX1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -4600 -160 0 0 {name=MX2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -4620 -300 -4620 -230 {lab=slow}
+N -4620 -230 -4620 -160 {lab=slow}
+N -4580 -270 -4580 -230 {lab=slowb}
+N -4580 -230 -4580 -190 {lab=slowb}
+N -4580 -230 -4520 -230 {lab=slowb}
+C {lab_pin.sym} -4520 -230 0 1 {name=l909 sig_type=std_logic lab=slowb}
+N -4580 -330 -4580 -300 {lab=vdd}
+N -4580 -160 -4580 -130 {lab=vss}
+N -4580 -130 -4580 -100 {lab=vss}
+C {lab_pin.sym} -4580 -100 0 1 {name=l910 sig_type=std_logic lab=vss}
+N -4580 -360 -4580 -330 {lab=vdd}
+N -4580 -360 -4380 -360 {lab=vdd}
+N -4380 -360 -4240 -360 {lab=vdd}
+C {lab_pin.sym} -4580 -360 0 0 {name=l911 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -4400 -300 0 0 {name=MD1 L=1 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -4380 -360 -4380 -330 {lab=vdd}
+N -4380 -330 -4380 -300 {lab=vdd}
+N -4420 -300 -4420 -250 {lab=rp}
+N -4420 -250 -4380 -250 {lab=rp}
+N -4380 -270 -4380 -250 {lab=rp}
+N -4380 -250 -4380 -220 {lab=rp}
+C {sky130_fd_pr/pfet_01v8.sym} -4260 -300 0 0 {name=MS1 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -4240 -360 -4240 -330 {lab=vdd}
+N -4240 -330 -4240 -300 {lab=vdd}
+N -4240 -270 -4240 -220 {lab=rp}
+N -4380 -220 -4240 -220 {lab=rp}
+N -4240 -220 -4180 -220 {lab=rp}
+C {lab_pin.sym} -4180 -220 0 1 {name=l912 sig_type=std_logic lab=rp}
+C {lab_pin.sym} -4280 -300 0 0 {name=l913 sig_type=std_logic lab=slow}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -4400 -60 0 0 {name=MD2 L=0.5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -4460 -120 -4380 -120 {lab=rn}
+N -4380 -120 -4240 -120 {lab=rn}
+N -4380 -120 -4380 -90 {lab=rn}
+N -4380 -90 -4380 -60 {lab=rn}
+N -4420 -60 -4420 -10 {lab=tail}
+N -4420 -10 -4380 -10 {lab=tail}
+N -4380 -30 -4380 -10 {lab=tail}
+N -4380 -10 -4380 20 {lab=tail}
+C {lab_pin.sym} -4460 -120 0 0 {name=l914 sig_type=std_logic lab=rn}
+C {sky130_fd_pr/nfet_01v8.sym} -4260 -60 0 0 {name=MS2 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -4240 -120 -4240 -90 {lab=rn}
+N -4240 -30 -4240 20 {lab=tail}
+N -4460 20 -4380 20 {lab=tail}
+N -4380 20 -4240 20 {lab=tail}
+C {lab_pin.sym} -4460 20 0 0 {name=l915 sig_type=std_logic lab=tail}
+N -4240 -60 -4200 -60 {lab=vss}
+C {lab_pin.sym} -4200 -60 0 1 {name=l916 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -4280 -60 0 0 {name=l917 sig_type=std_logic lab=slowb}
+C {lab_pin.sym} -2340 -380 0 1 {name=l918 sig_type=std_logic lab=rp}
+T {Slow-mode levels} -4720 -520 0 0 0.5 0.5 {}
+T {static, makes slowb} -4690 -450 0 0 0.2 0.2 {}
+T {refp drop, one Vsg at the slow current} -4470 -410 0 0 0.2 0.2 {}
+T {shorts MD1 in the fast mode} -4230 -278 0 0 0.2 0.2 {}
+T {refn over tail, one Vsg at the slow current} -4470 -170 0 0 0.2 0.2 {}
+T {shorts MD2 in the fast mode} -4230 -38 0 0 0.2 0.2 {}
+T {small inverter, no load} -4570 -278 0 0 0.2 0.2 {}
