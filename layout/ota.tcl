@@ -11,20 +11,20 @@
 # parallel units back into the schematic's W.
 #   name   model  w       l     units  gate    drain   source
 set devices {
-    MT1    n      2.925   1     8      ibias   tail    vss
-    MT2    n      2.925   1     8      ibias   tail    vss
-    MT3    n      2.925   1     8      cmc     tail    vss
-    DT     n      2.925   1     2      vss     vss     vss
-    M1     nl     10      0.25  4      inp     xa      tail
-    M2     nl     10      0.25  4      inn     xb      tail
-    MC1    nl     12      0.3   4      gna     outn    xa
-    MC2    nl     12      0.3   4      gnb     outp    xb
-    DC     nl     12      0.3   2      vss     vss     vss
+    MT1    n      5.85    1     6      ibias   tail    vss
+    MT2    n      5.85    1     6      ibias   tail    vss
+    MT3    n      5.85    1     6      cmc     tail    vss
+    DT     n      5.85    1     2      vss     vss     vss
+    M1     nl     9       0.25  8      inp     xa      tail
+    M2     nl     9       0.25  8      inn     xb      tail
+    MC1    nl     16      0.3   4      gna     outn    xa
+    MC2    nl     16      0.3   4      gnb     outp    xb
+    DC     nl     16      0.3   2      vss     vss     vss
     MC3    pl     15      0.5   4      gpa     outn    ya
     MC4    pl     15      0.5   4      gpb     outp    yb
     DM     pl     15      0.5   2      vdd     vdd     vdd
-    ML1    pl     20      1     8      vpb     ya      vdd
-    ML2    pl     20      1     8      vpb     yb      vdd
+    ML1    pl     20      1     12     vpb     ya      vdd
+    ML2    pl     20      1     12     vpb     yb      vdd
     DL     pl     20      1     2      vdd     vdd     vdd
     MB0    n      2       1     1      ibias   ibias   vss
     MB1    pl     4       1     1      vpbb    vpbb    vdd
@@ -41,65 +41,73 @@ set devices {
     MB12   pl     2       1     1      vpbb    refn    vdd
     MB13   pl     20      1     4      vpb     rc      vdd
     MB14   pl     16      0.5   2      vpbc    cmbias  rc
-    MB15A  nl     10      0.25  1      inp     cmbias  rz
-    MB15B  nl     10      0.25  1      inn     cmbias  rz
+    MB15A  nl     12      0.25  1      inp     cmbias  rz
+    MB15B  nl     12      0.25  1      inn     cmbias  rz
     MB16A  n      2.925   1     2      ibias   rz      vss
-    MB16B  n      2.63    1     1      ibias   rz      vss
-    MB16C  n      2.635   1     1      ibias   rz      vss
+    MB16B  n      2.73    1     2      ibias   rz      vss
     MB17   n      2.925   1     2      cmbias  rz      vss
     MB18   n      0.6     2     1      vnl     vnl     vss
     MB19   pl     4       1     1      vpbb    vnl     vdd
     MB20   pl     6       1.5   1      vpl     vpl     vdd
     MB21   n      2       1     1      ibias   vpl     vss
-    MNA1   pl     8       1     2      vpbb    bnat    vdd
-    MNA2   pl     8       0.5   1      refn    bnaf1   bnat
-    MNA3   pl     8       0.5   1      xa      bnaf2   bnat
-    MNA4   n      2       2     1      vnl     bnaf1   vss
-    MNA5   n      2       2     1      vnl     bnaf2   vss
-    MNA6   n      4       0.5   1      vcnb    bnad    bnaf1
-    MNA7   n      4       0.5   1      vcnb    gna     bnaf2
+    MNA1   pl     12      1     2      vpbb    bnat    vdd
+    MNA2   pl     10      0.5   2      refn    bnaf1   bnat
+    MNA3   pl     10      0.5   2      xa      bnaf2   bnat
+    MNA4   n      2.6     2     1      vnl     bnaf1   vss
+    MNA5   n      2.6     2     1      vnl     bnaf2   vss
+    MNA6   n      12      0.5   1      vcnb    bnad    bnaf1
+    MNA7   n      12      0.5   1      vcnb    gna     bnaf2
     MNA8   pl     6       1.5   1      bnad    bnad    vdd
     MNA9   pl     6       1.5   1      bnad    gna     vdd
-    MNB1   pl     8       1     2      vpbb    bnbt    vdd
-    MNB2   pl     8       0.5   1      refn    bnbf1   bnbt
-    MNB3   pl     8       0.5   1      xb      bnbf2   bnbt
-    MNB4   n      2       2     1      vnl     bnbf1   vss
-    MNB5   n      2       2     1      vnl     bnbf2   vss
-    MNB6   n      4       0.5   1      vcnb    bnbd    bnbf1
-    MNB7   n      4       0.5   1      vcnb    gnb     bnbf2
+    MNB1   pl     12      1     2      vpbb    bnbt    vdd
+    MNB2   pl     10      0.5   2      refn    bnbf1   bnbt
+    MNB3   pl     10      0.5   2      xb      bnbf2   bnbt
+    MNB4   n      2.6     2     1      vnl     bnbf1   vss
+    MNB5   n      2.6     2     1      vnl     bnbf2   vss
+    MNB6   n      12      0.5   1      vcnb    bnbd    bnbf1
+    MNB7   n      12      0.5   1      vcnb    gnb     bnbf2
     MNB8   pl     6       1.5   1      bnbd    bnbd    vdd
     MNB9   pl     6       1.5   1      bnbd    gnb     vdd
-    MPA1   n      4       1     2      ibias   bpat    vss
-    MPA2   n      8       0.5   1      refp    bpaf1   bpat
-    MPA3   n      8       0.5   1      ya      bpaf2   bpat
-    MPA4   pl     12      1.5   2      vpl     bpaf1   vdd
-    MPA5   pl     12      1.5   2      vpl     bpaf2   vdd
-    MPA6   pl     8       0.5   1      vcpb    bpad    bpaf1
-    MPA7   pl     8       0.5   1      vcpb    gpa     bpaf2
+    MPA1   n      6       1     2      ibias   bpat    vss
+    MPA2   n      12      0.5   1      refp    bpaf1   bpat
+    MPA3   n      12      0.5   1      ya      bpaf2   bpat
+    MPA4   pl     15      1.5   2      vpl     bpaf1   vdd
+    MPA5   pl     15      1.5   2      vpl     bpaf2   vdd
+    MPA6   pl     16      0.5   1      vcpb    bpad    bpaf1
+    MPA7   pl     16      0.5   1      vcpb    gpa     bpaf2
     MPA8   n      2       1     1      bpad    bpad    vss
     MPA9   n      2       1     1      bpad    gpa     vss
-    MPB1   n      4       1     2      ibias   bpbt    vss
-    MPB2   n      8       0.5   1      refp    bpbf1   bpbt
-    MPB3   n      8       0.5   1      yb      bpbf2   bpbt
-    MPB4   pl     12      1.5   2      vpl     bpbf1   vdd
-    MPB5   pl     12      1.5   2      vpl     bpbf2   vdd
-    MPB6   pl     8       0.5   1      vcpb    bpbd    bpbf1
-    MPB7   pl     8       0.5   1      vcpb    gpb     bpbf2
+    MPB1   n      6       1     2      ibias   bpbt    vss
+    MPB2   n      12      0.5   1      refp    bpbf1   bpbt
+    MPB3   n      12      0.5   1      yb      bpbf2   bpbt
+    MPB4   pl     15      1.5   2      vpl     bpbf1   vdd
+    MPB5   pl     15      1.5   2      vpl     bpbf2   vdd
+    MPB6   pl     16      0.5   1      vcpb    bpbd    bpbf1
+    MPB7   pl     16      0.5   1      vcpb    gpb     bpbf2
     MPB8   n      2       1     1      bpbd    bpbd    vss
     MPB9   n      2       1     1      bpbd    gpb     vss
+    MX1    p      1       0.15  1      slow    slowb   vdd
+    MX2    n      0.42    0.15  1      slow    slowb   vss
+    MD1    pl     5       1     1      rp      rp      vdd
+    MS1    p      4       0.15  1      slow    rp      vdd
+    MD2    pl     10      0.5   2      tail    tail    rn
+    MS2    n      4       0.15  1      slowb   rn      tail
 }
+
+# The slow-mode diode MD2 sits in a well of its own, tied to its source.
+set bodies {MD2 rn}
 
 # Capacitors give the top plate first, resistors the end at the top.
 #   name   kind   w       l     top     bottom
 set passives {
-    CL1    cap    32      32    outp    vss
-    CL2    cap    32      32    outn    vss
-    C1     cap    6       6     gna     vss
-    C2     cap    6       6     gnb     vss
-    C3     cap    10      10    gpa     vss
-    C4     cap    10      10    gpb     vss
-    R1     res    0.35    28.5  refp    vdd
-    R2     res    0.35    25    tail    refn
+    CL1    cap    28      28    outp    vss
+    CL2    cap    28      28    outn    vss
+    C1     cap    4.5     4.5   gna     vss
+    C2     cap    4.5     4.5   gnb     vss
+    C3     cap    8.5     8.5   gpa     vss
+    C4     cap    8.5     8.5   gpb     vss
+    R1     res    0.35    28.5  refp    rp
+    R2     res    0.35    25    rn      refn
 }
 
 # --------------------------------------------------------------------------
@@ -108,31 +116,35 @@ set passives {
 
 # Rows from the bottom, each with the tracks of the channel above it, lowest
 # first. Nets joined by a slash share one track on opposite halves. Gate
-# tracks of the short-channel devices (M1, M2, MC1, MC2, MB15) must lie above
-# their source and drain tracks, because the gate's via stack sits between
-# the two diffusion drops.
+# tracks of the short-channel devices (M1, M2, MC1, MC2, MB15 and the
+# slow-mode switches) must lie above their source and drain tracks, because
+# the gate's via stack sits between the two diffusion drops.
 set rows {
     passive {C3 C1 R1 CL1 CL2 R2 C2 C4}
-        {vss outp outn gna/gnb gpa/gpb refp vdd tail refn}
-    tail {MB0 MB2 MB4 DT MT1 MT1 MT3 MT1 MT1 MT3 MT1 MT1 MT3 MT1 MT1 MT3
-          MT3 MT2 MT2 MT3 MT2 MT2 MT3 MT2 MT2 MT3 MT2 MT2 DT MB6 MB8 MB11}
+        {vss outp outn gna/gnb gpa/gpb refp rp/rn refn}
+    slow {MD1 MS1 MX1 MX2 MS2 MD2 MD2}
+        {vss vdd tail rp/rn slowb slow}
+    tail {MB0 MB2 MB4 DT MT1 MT1 MT3 MT1 MT1 MT3 MT1 MT1 MT3
+          MT3 MT2 MT2 MT3 MT2 MT2 MT3 MT2 MT2 DT MB6 MB8 MB11}
         {vss tail ibias cmc vpbb vcnb vcpb vpbc vpb}
-    pair {MPA1 MPA1 MPA2 MPA3 MB15A M1 M2 M2 M1 MB15B MPB3 MPB2 MPB1 MPB1}
+    pair {MPA1 MPA1 MPA2 MPA3 MB15A M1 M2 M2 M1 M1 M2 M2 M1 MB15B MPB3 MPB2
+          MPB1 MPB1}
         {vss ibias bpat/bpbt bpaf1/bpbf1 bpaf2/bpbf2 refp ya/yb rz cmbias
          tail xa xb inp inn}
-    cross {MPA8 MPA9 MNA4 MNA5 MNA6 MNA7 M2 M1 M1 M2 MNB7 MNB6 MNB5 MNB4
-           MPB9 MPB8}
+    cross {MPA8 MPA9 MNA4 MNA5 MNA6 MNA7 M2 M1 M1 M2 M2 M1 M1 M2 MNB7 MNB6
+           MNB5 MNB4 MPB9 MPB8}
         {vss bpad/bpbd gpa/gpb vnl bnaf1/bnbf1 bnaf2/bnbf2 vcnb bnad/bnbd
          gna/gnb tail xa xb inp inn}
     cascode_n {MB16A MB16A MB17 MB18 DC MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 DC
-               MB21 MB17 MB16B MB16C}
+               MB21 MB17 MB16B MB16B}
         {vss ibias rz cmbias vnl vpl xa xb outn outp gna gnb}
-    cascode_p {MNA1 MNA1 MNA2 MNA3 MNA8 MNA9 DM MC3 MC4 MC4 MC3 MC3 MC4 MC4
-               MC3 DM MNB9 MNB8 MNB3 MNB2 MNB1 MNB1}
+    cascode_p {MNA1 MNA1 MNA2 MNA3 MNA3 MNA2 MNA8 MNA9 DM MC3 MC4 MC4 MC3 MC3
+               MC4 MC4 MC3 DM MNB9 MNB8 MNB2 MNB3 MNB3 MNB2 MNB1 MNB1}
         {vdd vpbb bnat/bnbt refn bnaf1/bnbf1 xa/xb bnaf2/bnbf2 bnad/bnbd
          gna/gnb ya yb outn outp gpa gpb}
-    load {MPA4 MPA4 MPA5 MPA5 DL ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML2 ML1 ML1
-          ML2 ML2 ML1 ML1 ML2 DL MPB5 MPB5 MPB4 MPB4}
+    load {MPA4 MPA4 MPA5 MPA5 DL ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML1 ML2 ML2
+          ML1 ML2 ML1 ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML1 ML2 DL MPB5 MPB5
+          MPB4 MPB4}
         {vdd vpl bpaf1/bpbf1 bpaf2/bpbf2 ya yb vpb}
     bias {MPA6 MPA7 MB1 MB3 MB5 MB7 MB12 MB19 MB13 MB14 MB13 MB13 MB14 MB13
           MB20 MB9 MB10 MPB7 MPB6}
@@ -147,7 +159,7 @@ set rows {
 # an input and an output trunk moved the interstage gain by 0.7%.
 set trunks {
     vss     {0 0}    vdd     {1 1}    tail    {2 2}    ibias   {3 3}
-    inp     {4 -}    inn     {- 4}    outp    {22 -}   outn    {- 22}
+    inp     {4 -}    inn     {- 4}
     xa      {6 -}    xb      {- 6}    ya      {7 -}    yb      {- 7}
     gna     {8 -}    gnb     {- 8}    gpa     {9 -}    gpb     {- 9}
     bnaf1   {10 -}   bnbf1   {- 10}   bnaf2   {11 -}   bnbf2   {- 11}
@@ -156,9 +168,10 @@ set trunks {
     vpbb    {16 -}   vpbc    {- 16}   vcnb    {17 -}   vpb     {- 17}
     vcpb    {18 -}   rz      {- 18}   refn    {19 -}   refp    {- 19}
     vnl     {20 -}   vpl     {- 20}   cmbias  {21 -}   cmc     {- 21}
+    rp      {22 -}   rn      {- 22}   outp    {23 -}   outn    {- 23}
 }
 
-set ports  {vdd vss inp inn outp outn cmc cmbias ibias}
+set ports  {vdd vss inp inn outp outn cmc cmbias ibias slow}
 set probes {tail refn refp xa xb ya yb gna gnb gpa gpb bnaf2 bnbf2 bpaf2 bpbf2}
 
 # --------------------------------------------------------------------------
@@ -166,6 +179,7 @@ set probes {tail refn refp xa xb ya yb gna gnb gpa gpb bnaf2 bnbf2 bpaf2 bpbf2}
 # --------------------------------------------------------------------------
 
 set unit_gap     0.3
+set well_gap     2.0
 set passive_gap  2.0
 set track_pitch  0.8
 set track_width  0.4
@@ -178,6 +192,7 @@ set corridor     3.0
 set models {
     n   sky130_fd_pr__nfet_01v8
     nl  sky130_fd_pr__nfet_01v8_lvt
+    p   sky130_fd_pr__pfet_01v8
     pl  sky130_fd_pr__pfet_01v8_lvt
 }
 
@@ -204,8 +219,8 @@ proc square {layer x y width {height {}}} {
     paint $layer
 }
 
-proc via1 {x y} {
-    square m1 $x $y 0.32
+proc via1 {x y {m1_width 0.32}} {
+    square m1 $x $y $m1_width 0.32
     square m2 $x $y 0.28 0.37
     square via1 $x $y 0.26
 }
@@ -264,17 +279,18 @@ proc extent {rects} {
 # Unit cells
 # --------------------------------------------------------------------------
 
-# Each unit is described by its outline and its drops: net, kind, x and the
-# y where the drop leaves the unit, all relative to the cell's origin.
-proc mos_unit {model w l gate drain source} {
+# Each unit is described by its outline, its drops (net, kind, x and the
+# y where the drop leaves the unit, all relative to the cell's origin) and
+# its well, which decides the gap to its neighbours.
+proc mos_unit {model w l gate drain source body} {
     set p [sky130::${model}_defaults]
     dict set p w $w
     dict set p l $l
     dict set p botc 0
     set cell [generate $model $p]
     set s [shapes $cell]
-    set body [expr {[string match *pfet* $model] ? "vdd" : "vss"}]
-    set ring [dict get $s [expr {$body eq "vdd" ? "nsubdiffcont" : "psubdiffcont"}]]
+    set pfet [string match *pfet* $model]
+    set ring [dict get $s [expr {$pfet ? "nsubdiffcont" : "psubdiffcont"}]]
     lassign [extent $ring] x1 y1 x2 y2
     set contacts {}
     foreach r [dict get $s viali] {
@@ -292,7 +308,8 @@ proc mos_unit {model w l gate drain source} {
         [list $source diffusion $source_x $source_y] \
         [list $drain  diffusion $drain_x  $drain_y] \
         [list $gate   gate      $gate_x   $gate_y] \
-        [list $body   ring      $ring_x   $ring_y]]]
+        [list $body   ring      $ring_x   $ring_y]] \
+        [expr {$pfet ? "nwell/$body" : "substrate"}]]
 }
 
 proc cap_unit {w l top bottom} {
@@ -307,7 +324,8 @@ proc cap_unit {w l top bottom} {
     set strip_x [expr {([lindex $strip 0] + [lindex $strip 2])/2}]
     return [list $cell [list $x1 $y1 $x2 $y2] [list \
         [list $top    plate [expr {($a + $c)/2}] [expr {$d - 0.3}]] \
-        [list $bottom plate $strip_x [expr {[lindex $strip 3] - 0.3}]]]]
+        [list $bottom plate $strip_x [expr {[lindex $strip 3] - 0.3}]]] \
+        substrate]
 }
 
 # The lower end is carried sideways on metal2 to clear the upper contact.
@@ -323,7 +341,8 @@ proc res_unit {w l top bottom} {
     return [list $cell [list $x1 $y1 $x2 $y2] [list \
         [list $top    diffusion 0 $high] \
         [list $bottom jog       0 $low] \
-        [list vss     ring [expr {$x1 + 0.085}] [expr {$y2 - 0.085}]]]]
+        [list vss     ring [expr {$x1 + 0.085}] [expr {$y2 - 0.085}]]] \
+        substrate]
 }
 
 # --------------------------------------------------------------------------
@@ -349,7 +368,9 @@ foreach {name model w l count gate drain source} $devices {
 
 set units [dict create]
 foreach {name model w l count gate drain source} $devices {
-    dict set units $name [mos_unit [dict get $models $model] $w $l $gate $drain $source]
+    set body [expr {[string match p* $model] ? "vdd" : "vss"}]
+    if {[dict exists $bodies $name]} { set body [dict get $bodies $name] }
+    dict set units $name [mos_unit [dict get $models $model] $w $l $gate $drain $source $body]
 }
 foreach {name kind w l top bottom} $passives {
     dict set units $name [${kind}_unit $w $l $top $bottom]
@@ -369,12 +390,13 @@ set channels {}
 
 # A drop closer than 0.5 um to one of its own net stops short of the
 # channel on a metal2 bar to its neighbour, because two via2 cuts that
-# close break the via spacing.
+# close break the via spacing. Diffusion drops land on a narrow metal1
+# pad, which keeps the source and drain pads of an L 0.15 device apart.
 proc drop {kind x y0 y1 cut} {
     set half [expr {$::drop_width/2}]
     switch $kind {
         diffusion {
-            via1 $x $y0
+            via1 $x $y0 0.26
             rect m2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
         }
         jog {
@@ -408,14 +430,30 @@ proc drop {kind x y0 y1 cut} {
     return $x
 }
 
+# Neighbours in different wells keep the wider well gap, which covers the
+# spacing of two wells at different potentials.
 foreach {row members tracks} $rows {
-    set gap [expr {$row eq "passive" ? $passive_gap : $unit_gap}]
-    set width [expr {-$gap}]
+    set lefts {}
+    set width 0.0
     set top 0.0
+    set previous {}
     foreach member $members {
-        lassign [lindex [dict get $units $member] 1] x1 y1 x2 y2
-        set width [expr {$width + $x2 - $x1 + $gap}]
+        lassign [dict get $units $member] cell outline pins well
+        lassign $outline x1 y1 x2 y2
+        if {$previous ne {}} {
+            if {$row eq "passive"} {
+                set gap $passive_gap
+            } elseif {$well ne $previous} {
+                set gap $well_gap
+            } else {
+                set gap $unit_gap
+            }
+            set width [expr {$width + $gap}]
+        }
+        lappend lefts $width
+        set width [expr {$width + $x2 - $x1}]
         set top [expr {max($top, $y2 - $y1)}]
+        set previous $well
     }
     puts "row $row: [format %.2f $width] x [format %.2f $top] um at y [format %.2f $y]"
 
@@ -429,10 +467,10 @@ foreach {row members tracks} $rows {
     }
     lappend channels $row $track_y
 
-    set x [expr {-$width/2}]
-    foreach member $members {
+    foreach member $members left $lefts {
         lassign [dict get $units $member] cell outline pins
         lassign $outline x1 y1 x2 y2
+        set x [expr {$left - $width/2}]
         set origin_x [expr {$x - $x1}]
         set origin_y [expr {$y - $y1}]
         box values [grid $origin_x] [grid $origin_y] [grid $origin_x] [grid $origin_y]
@@ -459,7 +497,6 @@ foreach {row members tracks} $rows {
             dict set last $net [list $px $kind]
             dict lappend spans $row/$net $dx
         }
-        set x [expr {$x + $x2 - $x1 + $gap}]
     }
     set y [expr {$y + $top + 2 * $channel_edge + ($index - 1) * $track_pitch + 1.0}]
 }
