@@ -8,13 +8,15 @@
 
 # One row per schematic device, sized per drawn unit: every unit is a
 # single-finger device in its own guard ring, and netgen merges the
-# parallel units back into the schematic's W.
+# parallel units back into the schematic's W. A narrow unit keeps the
+# schematic's finger width, because the narrow-width shift of a wider
+# tail unit moved the output common mode by 19 mV.
 #   name   model  w       l     units  gate    drain   source
 set devices {
-    MT1    n      5.85    1     6      ibias   tail    vss
-    MT2    n      5.85    1     6      ibias   tail    vss
-    MT3    n      5.85    1     6      cmc     tail    vss
-    DT     n      5.85    1     2      vss     vss     vss
+    MT1    n      2.925   1     12     ibias   tail    vss
+    MT2    n      2.925   1     12     ibias   tail    vss
+    MT3    n      2.925   1     12     cmc     tail    vss
+    DT     n      2.925   1     4      vss     vss     vss
     M1     nl     9       0.25  8      inp     xa      tail
     M2     nl     9       0.25  8      inn     xb      tail
     MC1    nl     16      0.3   4      gna     outn    xa
@@ -118,12 +120,17 @@ set passives {
 # first. Nets joined by a slash share one track on opposite halves. Gate
 # tracks of the short-channel devices (M1, M2, MC1, MC2, MB15 and the
 # slow-mode switches) must lie above their source and drain tracks, because
-# the gate's via stack sits between the two diffusion drops.
+# the gate's via stack sits between the two diffusion drops. The two tail
+# rows mirror each other, so that MT1 and MT2 share a centroid in both
+# directions.
 set rows {
     passive {C3 C1 R1 CL1 CL2 R2 C2 C4}
         {vss outp outn gna/gnb gpa/gpb refp rp/rn refn}
     slow {MD1 MS1 MX1 MX2 MS2 MD2 MD2}
         {vss vdd tail rp/rn slowb slow}
+    tail_low {DT MT2 MT2 MT3 MT2 MT2 MT3 MT2 MT2 MT3 MT3 MT1 MT1 MT3 MT1 MT1
+              MT3 MT1 MT1 DT}
+        {vss tail ibias cmc}
     tail {MB0 MB2 MB4 DT MT1 MT1 MT3 MT1 MT1 MT3 MT1 MT1 MT3
           MT3 MT2 MT2 MT3 MT2 MT2 MT3 MT2 MT2 DT MB6 MB8 MB11}
         {vss tail ibias cmc vpbb vcnb vcpb vpbc vpb}
