@@ -30,8 +30,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -60 0 0 {name=M1 L=0.25 W=72 nf=8 mult=1
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -60 0 1 {name=M2 L=0.25 W=72 nf=8 mult=1 ad=10.44 pd=74.32 as=13.05 ps=92.9 nrd=0.0322 nrs=0.0322 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -220 0 0 {name=MC1 L=0.3 W=64 nf=4 mult=1 ad=9.28 pd=65.16 as=13.92 ps=97.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -220 0 1 {name=MC2 L=0.3 W=64 nf=4 mult=1 ad=9.28 pd=65.16 as=13.92 ps=97.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -400 0 0 {name=MC3 L=0.5 W=60 nf=4 mult=1 ad=8.7 pd=61.16 as=13.05 ps=91.74 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 1 {name=MC4 L=0.5 W=60 nf=4 mult=1 ad=8.7 pd=61.16 as=13.05 ps=91.74 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -400 0 0 {name=MC3 L=0.35 W=100 nf=4 mult=1 ad=14.5 pd=101.16 as=21.75 ps=151.74 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 1 {name=MC4 L=0.35 W=100 nf=4 mult=1 ad=14.5 pd=101.16 as=21.75 ps=151.74 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -560 0 0 {name=ML1 L=1 W=240 nf=1 mult=1 ad=69.6 pd=480.58 as=69.6 ps=480.58 nrd=0.0012 nrs=0.0012 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -560 0 1 {name=ML2 L=1 W=240 nf=1 mult=1 ad=69.6 pd=480.58 as=69.6 ps=480.58 nrd=0.0012 nrs=0.0012 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -280 0 1 {name=CL1 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -53,7 +53,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -1920 -200 0 0 {name=MB14 L=0.5 W=32 nf=1 mul
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1920 -50 0 0 {name=MB15A L=0.25 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1680 -50 0 1 {name=MB15B L=0.25 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1920 100 0 0 {name=MB16A L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1750 100 0 0 {name=MB16B L=1 W=5.46 nf=2 mult=1 ad=0.7917 pd=6.04 as=1.5834 ps=12.08 nrd=0.1062 nrs=0.1062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1750 100 0 0 {name=MB16B L=1 W=5.37 nf=2 mult=1 ad=0.7786 pd=5.95 as=1.5573 ps=11.9 nrd=0.108 nrs=0.108 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1520 100 0 0 {name=MB17 L=1 W=5.85 nf=2 mult=1 ad=0.8482 pd=6.43 as=1.6965 ps=12.86 nrd=0.0991 nrs=0.0991 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -2580 -350 0 0 {name=MB20 L=1.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -2580 0 0 0 {name=MB21 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -90,7 +90,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 -520 0 1 {name=MPA6 L=0.5 W=16 nf=1 mul
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -640 -520 0 0 {name=MPA7 L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 -220 0 1 {name=MPA8 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -640 -220 0 0 {name=MPA9 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -550 -290 0 0 {name=C3 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -550 -290 0 0 {name=C3 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 940 -220 0 1 {name=MPB1 L=1 W=12 nf=2 mult=1 ad=1.74 pd=12.58 as=3.48 ps=25.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -370 0 1 {name=MPB2 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -370 0 0 {name=MPB3 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -100,7 +100,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -520 0 0 {name=MPB6 L=0.5 W=16 nf=1 mult
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -520 0 1 {name=MPB7 L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -220 0 0 {name=MPB8 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -220 0 1 {name=MPB9 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -290 0 1 {name=C4 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -290 0 1 {name=C4 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {n booster tail, 60 uA} -910 82 0 0 0.2 0.2 {}
 T {sink, folded branch plus half tail} -1230 532 0 1 0.2 0.2 {}
 T {mirror, L 1.5 for gain} -1230 82 0 1 0.2 0.2 {}
@@ -110,7 +110,7 @@ T {source, folded branch plus half tail} -1230 -648 0 1 0.2 0.2 {}
 T {p booster ugf 1.5 x loop ugf} -630 -416 0 1 0.2 0.2 {}
 T {input pair, wide for tail headroom} -270 -38 0 0 0.2 0.2 {}
 T {nmos cascode, room at ff low swing} -270 -198 0 0 0.2 0.2 {}
-T {pmos cascode, lvt centres gpa} -270 -378 0 0 0.2 0.2 {}
+T {pmos cascode, short and wide for ff swing} -270 -378 0 0 0.2 0.2 {}
 T {load, nf 1 to match MB13} -270 -538 0 0 0.2 0.2 {}
 T {1.6 pF load, sets noise bandwidth} -20 -345 0 1 0.2 0.2 {}
 T {n booster tail, 60 uA} 910 82 0 1 0.2 0.2 {}
@@ -122,7 +122,7 @@ T {source, folded branch plus half tail} 1230 -648 0 0 0.2 0.2 {}
 T {p booster ugf 1.5 x loop ugf} 630 -416 0 0 0.2 0.2 {}
 T {input pair, wide for tail headroom} 270 -38 0 1 0.2 0.2 {}
 T {nmos cascode, room at ff low swing} 270 -198 0 1 0.2 0.2 {}
-T {pmos cascode, lvt centres gpa} 270 -378 0 1 0.2 0.2 {}
+T {pmos cascode, short and wide for ff swing} 270 -378 0 1 0.2 0.2 {}
 T {load, nf 1 to match MB13} 270 -538 0 1 0.2 0.2 {}
 T {1.6 pF load, sets noise bandwidth} 20 -345 0 0 0.2 0.2 {}
 T {fixed tail unit, nf 2 to match MB16} -160 1160 0 0 0.2 0.2 {}
