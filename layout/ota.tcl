@@ -22,9 +22,9 @@ set devices {
     MC1    nl     16      0.3   4      gna     outn    xa
     MC2    nl     16      0.3   4      gnb     outp    xb
     DC     nl     16      0.3   2      vss     vss     vss
-    MC3    pl     15      0.5   4      gpa     outn    ya
-    MC4    pl     15      0.5   4      gpb     outp    yb
-    DM     pl     15      0.5   2      vdd     vdd     vdd
+    MC3    pl     12.5    0.35  8      gpa     outn    ya
+    MC4    pl     12.5    0.35  8      gpb     outp    yb
+    DM     pl     12.5    0.35  2      vdd     vdd     vdd
     ML1    pl     20      1     12     vpb     ya      vdd
     ML2    pl     20      1     12     vpb     yb      vdd
     DL     pl     20      1     2      vdd     vdd     vdd
@@ -46,7 +46,7 @@ set devices {
     MB15A  nl     12      0.25  1      inp     cmbias  rz
     MB15B  nl     12      0.25  1      inn     cmbias  rz
     MB16A  n      2.925   1     2      ibias   rz      vss
-    MB16B  n      2.73    1     2      ibias   rz      vss
+    MB16B  n      2.685   1     2      ibias   rz      vss
     MB17   n      2.925   1     2      cmbias  rz      vss
     MB18   n      0.6     2     1      vnl     vnl     vss
     MB19   pl     4       1     1      vpbb    vnl     vdd
@@ -106,8 +106,8 @@ set passives {
     CL2    cap    28      28    outn    vss
     C1     cap    4.5     4.5   gna     vss
     C2     cap    4.5     4.5   gnb     vss
-    C3     cap    8.5     8.5   gpa     vss
-    C4     cap    8.5     8.5   gpb     vss
+    C3     cap    7.5     7.5   gpa     vss
+    C4     cap    7.5     7.5   gpb     vss
     R1     res    0.35    28.5  refp    rp
     R2     res    0.35    25    rn      refn
 }
@@ -146,7 +146,8 @@ set rows {
                MB21 MB17 MB16B MB16B}
         {vss ibias rz cmbias vnl vpl xa xb outn outp gna gnb}
     cascode_p {MNA1 MNA1 MNA2 MNA3 MNA3 MNA2 MNA8 MNA9 DM MC3 MC4 MC4 MC3 MC3
-               MC4 MC4 MC3 DM MNB9 MNB8 MNB2 MNB3 MNB3 MNB2 MNB1 MNB1}
+               MC4 MC4 MC3 MC4 MC3 MC3 MC4 MC4 MC3 MC3 MC4 DM MNB9 MNB8 MNB2
+               MNB3 MNB3 MNB2 MNB1 MNB1}
         {vdd vpbb bnat/bnbt refn bnaf1/bnbf1 xa/xb bnaf2/bnbf2 bnad/bnbd
          gna/gnb ya yb outn outp gpa gpb}
     load {MPA4 MPA4 MPA5 MPA5 DL ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML1 ML2 ML2
