@@ -124,8 +124,8 @@ set passives {
 # rows mirror each other, so that MT1 and MT2 share a centroid in both
 # directions.
 set rows {
-    passive {C3 C1 R1 CL1 CL2 R2 C2 C4}
-        {vss outp outn gna/gnb gpa/gpb refp rp/rn refn}
+    passive {R1 CL1 CL2 R2}
+        {vss outp outn refp rp/rn refn}
     slow {MD1 MS1 MX1 MX2 MS2 MD2 MD2}
         {vss vdd tail rp/rn slowb slow}
     tail_low {DT MT2 MT2 MT3 MT2 MT2 MT3 MT2 MT2 MT3 MT3 MT1 MT1 MT3 MT1 MT1
@@ -134,30 +134,28 @@ set rows {
     tail {MB0 MB2 MB4 DT MT1 MT1 MT3 MT1 MT1 MT3 MT1 MT1 MT3
           MT3 MT2 MT2 MT3 MT2 MT2 MT3 MT2 MT2 DT MB6 MB8 MB11}
         {vss tail ibias cmc vpbb vcnb vcpb vpbc vpb}
-    pair {MPA1 MPA1 MPA2 MPA3 MB15A M1 M2 M2 M1 M1 M2 M2 M1 MB15B MPB3 MPB2
-          MPB1 MPB1}
-        {vss ibias bpat/bpbt bpaf1/bpbf1 bpaf2/bpbf2 refp ya/yb rz cmbias
-         tail xa xb inp inn}
-    cross {MPA8 MPA9 MNA4 MNA5 MNA6 MNA7 M2 M1 M1 M2 M2 M1 M1 M2 MNB7 MNB6
-           MNB5 MNB4 MPB9 MPB8}
-        {vss bpad/bpbd gpa/gpb vnl bnaf1/bnbf1 bnaf2/bnbf2 vcnb bnad/bnbd
-         gna/gnb tail xa xb inp inn}
-    cascode_n {MB16A MB16A MB17 MB18 DC MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 DC
-               MB21 MB17 MB16B MB16B}
-        {vss ibias rz cmbias vnl vpl xa xb outn outp gna gnb}
-    cascode_p {MNA1 MNA1 MNA2 MNA3 MNA3 MNA2 MNA8 MNA9 DM MC3 MC4 MC4 MC3 MC3
-               MC4 MC4 MC3 MC4 MC3 MC3 MC4 MC4 MC3 MC3 MC4 DM MNB9 MNB8 MNB2
-               MNB3 MNB3 MNB2 MNB1 MNB1}
-        {vdd vpbb bnat/bnbt refn bnaf1/bnbf1 xa/xb bnaf2/bnbf2 bnad/bnbd
-         gna/gnb ya yb outn outp gpa gpb}
-    load {MPA4 MPA4 MPA5 MPA5 DL ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML1 ML2 ML2
-          ML1 ML2 ML1 ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML1 ML2 DL MPB5 MPB5
-          MPB4 MPB4}
-        {vdd vpl bpaf1/bpbf1 bpaf2/bpbf2 ya yb vpb}
-    bias {MPA6 MPA7 MB1 MB3 MB5 MB7 MB12 MB19 MB13 MB14 MB13 MB13 MB14 MB13
-          MB20 MB9 MB10 MPB7 MPB6}
-        {vdd vpbb vcnb vcpb vpbc refp refn vnl bpad/bpbd gpa/gpb bpaf1/bpbf1
-         bpaf2/bpbf2 rc cmbias vpb rb vpl}
+    pair {MB16A MB16A MB17 MB15A M1 M2 M2 M1 M1 M2 M2 M1 MB15B MB17 MB16B
+          MB16B}
+        {vss ibias rz cmbias tail xa xb inp inn}
+    cross {MB18 M2 M1 M1 M2 M2 M1 M1 M2 MB21}
+        {vss ibias vnl vpl tail xa xb inp inn}
+    cascode_n {MNA1 MNA1 MNA2 MNA3 MNA3 MNA2 MNA8 MNA9 MNA4 MNA6 MNA5 MNA7 C1
+               DC MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 DC C2 MNB7 MNB5 MNB6 MNB4
+               MNB9 MNB8 MNB2 MNB3 MNB3 MNB2 MNB1 MNB1}
+        {vss vdd vpbb refn vnl vcnb bnat/bnbt bnaf1/bnbf1 bnaf2/bnbf2
+         bnad/bnbd xa xb outn outp gna gnb}
+    cascode_p {MPA1 MPA1 MPA2 MPA3 MPA8 MPA9 C3 MPA4 MPA4 MPA5 MPA5 MPA6 MPA7
+               DM MC3 MC4 MC4 MC3 MC3 MC4 MC4 MC3 MC4 MC3 MC3 MC4 MC4 MC3 MC3
+               MC4 DM MPB7 MPB6 MPB5 MPB5 MPB4 MPB4 C4 MPB9 MPB8 MPB3 MPB2 MPB1
+               MPB1}
+        {vdd vss ibias refp vpl vcpb bpat/bpbt bpaf1/bpbf1 bpaf2/bpbf2
+         bpad/bpbd ya yb outn outp gpa gpb}
+    load {DL ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML2 ML1 ML1 ML2
+          ML2 ML1 ML1 ML2 ML2 ML1 ML1 ML2 DL}
+        {vdd ya yb vpb}
+    bias {MB1 MB3 MB5 MB7 MB12 MB19 MB13 MB14 MB13 MB13 MB14 MB13 MB20 MB9
+          MB10}
+        {vdd vpbb vcnb vcpb vpbc refp refn vnl rc cmbias vpb rb vpl}
 }
 
 # Vertical trunks join the channels, left and right of the rows. Supplies,
@@ -169,14 +167,10 @@ set trunks {
     vss     {0 0}    vdd     {1 1}    tail    {2 2}    ibias   {3 3}
     inp     {4 -}    inn     {- 4}
     xa      {6 -}    xb      {- 6}    ya      {7 -}    yb      {- 7}
-    gna     {8 -}    gnb     {- 8}    gpa     {9 -}    gpb     {- 9}
-    bnaf1   {10 -}   bnbf1   {- 10}   bnaf2   {11 -}   bnbf2   {- 11}
-    bnad    {12 -}   bnbd    {- 12}   bpaf1   {13 -}   bpbf1   {- 13}
-    bpaf2   {14 -}   bpbf2   {- 14}   bpad    {15 -}   bpbd    {- 15}
-    vpbb    {16 -}   vpbc    {- 16}   vcnb    {17 -}   vpb     {- 17}
-    vcpb    {18 -}   rz      {- 18}   refn    {19 -}   refp    {- 19}
-    vnl     {20 -}   vpl     {- 20}   cmbias  {21 -}   cmc     {- 21}
-    rp      {22 -}   rn      {- 22}   outp    {23 -}   outn    {- 23}
+    vpbb    {8 -}    vpbc    {- 8}    vcnb    {9 -}    vpb     {- 9}
+    vcpb    {10 -}   cmc     {- 10}   refn    {11 -}   refp    {- 11}
+    vnl     {12 -}   vpl     {- 12}   cmbias  {13 -}   rn      {- 13}
+    rp      {14 -}                    outp    {15 -}   outn    {- 15}
 }
 
 set ports  {vdd vss inp inn outp outn cmc cmbias ibias slow}
