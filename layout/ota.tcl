@@ -142,14 +142,14 @@ set rows {
     cascode_n {MNA1 MNA1 MNA2 MNA3 MNA3 MNA2 MNA8 MNA9 MNA4 MNA6 MNA5 MNA7 C1
                DC MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 DC C2 MNB7 MNB5 MNB6 MNB4
                MNB9 MNB8 MNB2 MNB3 MNB3 MNB2 MNB1 MNB1}
-        {vss vdd vpbb refn vnl vcnb bnat/bnbt bnaf1/bnbf1 bnaf2/bnbf2
-         bnad/bnbd xa xb outn outp gna gnb}
-    cascode_p {MPA1 MPA1 MPA2 MPA3 MPA8 MPA9 C3 MPA4 MPA4 MPA5 MPA5 MPA6 MPA7
+        {vss vdd bnat/bnbt bnaf1/bnbf1 bnaf2/bnbf2 bnad/bnbd vpbb refn vnl
+         vcnb xa xb outn outp gna gnb}
+    cascode_p {C3 MPA1 MPA1 MPA2 MPA3 MPA8 MPA9 MPA6 MPA7 MPA4 MPA4 MPA5 MPA5
                DM MC3 MC4 MC4 MC3 MC3 MC4 MC4 MC3 MC4 MC3 MC3 MC4 MC4 MC3 MC3
-               MC4 DM MPB7 MPB6 MPB5 MPB5 MPB4 MPB4 C4 MPB9 MPB8 MPB3 MPB2 MPB1
-               MPB1}
-        {vdd vss ibias refp vpl vcpb bpat/bpbt bpaf1/bpbf1 bpaf2/bpbf2
-         bpad/bpbd ya yb outn outp gpa gpb}
+               MC4 DM MPB5 MPB5 MPB4 MPB4 MPB7 MPB6 MPB9 MPB8 MPB3 MPB2 MPB1
+               MPB1 C4}
+        {vdd vss bpat/bpbt bpaf1/bpbf1 bpaf2/bpbf2 bpad/bpbd ibias refp vpl
+         vcpb ya yb outn outp gpa gpb}
     load {DL ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML2 ML1 ML1 ML2
           ML2 ML1 ML1 ML2 ML2 ML1 ML1 ML2 DL}
         {vdd ya yb vpb}
