@@ -433,7 +433,10 @@ proc drop {kind x y0 y1 cut} {
 }
 
 # Neighbours in different wells keep the wider well gap, which covers the
-# spacing of two wells at different potentials.
+# spacing of two wells at different potentials. Transistors hang from the
+# top of their row, so that a short unit keeps short drops into the channel.
+# Capacitors stand on the floor of the row instead, to keep their plates the
+# MIM spacing away from the channel's metal3.
 foreach {row members tracks} $rows {
     set lefts {}
     set width 0.0
@@ -474,7 +477,11 @@ foreach {row members tracks} $rows {
         lassign $outline x1 y1 x2 y2
         set x [expr {$left - $width/2}]
         set origin_x [expr {$x - $x1}]
-        set origin_y [expr {$y - $y1}]
+        if {[string match *cap_mim* $cell]} {
+            set origin_y [expr {$y - $y1}]
+        } else {
+            set origin_y [expr {$y + $top - $y2}]
+        }
         box values [grid $origin_x] [grid $origin_y] [grid $origin_x] [grid $origin_y]
         getcell $cell child 0 0
         set last [dict create]
