@@ -180,16 +180,17 @@ set probes {tail refn refp xa xb ya yb gna gnb gpa gpb bnaf2 bnbf2 bpaf2 bpbf2}
 # Drawing rules
 # --------------------------------------------------------------------------
 
-set unit_gap     0.3
-set well_gap     2.0
-set passive_gap  2.0
-set track_pitch  0.8
-set track_width  0.4
-set drop_width   0.2
-set trunk_width  0.4
-set trunk_pitch  0.8
-set channel_edge 0.8
-set corridor     3.0
+set unit_gap      0.3
+set well_gap      2.0
+set passive_gap   2.0
+set track_pitch   0.8
+set track_width   0.4
+set drop_width    0.2
+set trunk_width   0.4
+set trunk_pitch   0.8
+set channel_edge  0.8
+set cap_clearance 1.0
+set corridor      3.0
 
 set models {
     n   sky130_fd_pr__nfet_01v8
@@ -433,10 +434,14 @@ proc drop {kind x y0 y1 cut} {
 }
 
 # Neighbours in different wells keep the wider well gap, which covers the
-# spacing of two wells at different potentials. Transistors hang from the
-# top of their row, so that a short unit keeps short drops into the channel.
-# Capacitors stand on the floor of the row instead, to keep their plates the
-# MIM spacing away from the channel's metal3.
+# spacing of two wells at different potentials. Every unit hangs from the
+# top of its row, so that a short unit keeps short drops into the channel.
+# A capacitor hangs lower by cap_clearance, which keeps its plates the MIM
+# spacing away from the channel's metal3.
+proc clearance {cell} {
+    return [expr {[string match *cap_mim* $cell] ? $::cap_clearance : 0.0}]
+}
+
 foreach {row members tracks} $rows {
     set lefts {}
     set width 0.0
@@ -457,7 +462,7 @@ foreach {row members tracks} $rows {
         }
         lappend lefts $width
         set width [expr {$width + $x2 - $x1}]
-        set top [expr {max($top, $y2 - $y1)}]
+        set top [expr {max($top, $y2 - $y1 + [clearance $cell])}]
         set previous $well
     }
     puts "row $row: [format %.2f $width] x [format %.2f $top] um at y [format %.2f $y]"
@@ -477,11 +482,7 @@ foreach {row members tracks} $rows {
         lassign $outline x1 y1 x2 y2
         set x [expr {$left - $width/2}]
         set origin_x [expr {$x - $x1}]
-        if {[string match *cap_mim* $cell]} {
-            set origin_y [expr {$y - $y1}]
-        } else {
-            set origin_y [expr {$y + $top - $y2}]
-        }
+        set origin_y [expr {$y + $top - [clearance $cell] - $y2}]
         box values [grid $origin_x] [grid $origin_y] [grid $origin_x] [grid $origin_y]
         getcell $cell child 0 0
         set last [dict create]
