@@ -6,11 +6,12 @@
 # Devices
 # --------------------------------------------------------------------------
 
-# One row per schematic device, sized per drawn unit: every unit is a
-# single-finger device in its own guard ring, and netgen merges the
-# parallel units back into the schematic's W. A narrow unit keeps the
-# schematic's finger width, because the narrow-width shift of a wider
-# tail unit moved the output common mode by 19 mV.
+# One row per schematic device, sized per drawn finger: every unit is a
+# single-finger device in its own guard ring unless the fingers list below
+# says otherwise, and netgen merges the parallel units back into the
+# schematic's W. A narrow unit keeps the schematic's finger width, because
+# the narrow-width shift of a wider tail unit moved the output common mode
+# by 19 mV.
 #   name   model  w       l     units  gate    drain   source
 set devices {
     MT1    n      2.925   1     12     ibias   tail    vss
@@ -52,38 +53,38 @@ set devices {
     MB19   pl     4       1     1      vpbb    vnl     vdd
     MB20   pl     6       1.5   1      vpl     vpl     vdd
     MB21   n      2       1     1      ibias   vpl     vss
-    MNA1   pl     12      1     2      vpbb    bnat    vdd
-    MNA2   pl     10      0.5   2      refn    bnaf1   bnat
-    MNA3   pl     10      0.5   2      xa      bnaf2   bnat
+    MNA1   pl     12      1     1      vpbb    bnat    vdd
+    MNA2   pl     10      0.5   1      refn    bnaf1   bnat
+    MNA3   pl     10      0.5   1      xa      bnaf2   bnat
     MNA4   n      2.6     2     1      vnl     bnaf1   vss
     MNA5   n      2.6     2     1      vnl     bnaf2   vss
     MNA6   n      12      0.5   1      vcnb    bnad    bnaf1
     MNA7   n      12      0.5   1      vcnb    gna     bnaf2
     MNA8   pl     6       1.5   1      bnad    bnad    vdd
     MNA9   pl     6       1.5   1      bnad    gna     vdd
-    MNB1   pl     12      1     2      vpbb    bnbt    vdd
-    MNB2   pl     10      0.5   2      refn    bnbf1   bnbt
-    MNB3   pl     10      0.5   2      xb      bnbf2   bnbt
+    MNB1   pl     12      1     1      vpbb    bnbt    vdd
+    MNB2   pl     10      0.5   1      refn    bnbf1   bnbt
+    MNB3   pl     10      0.5   1      xb      bnbf2   bnbt
     MNB4   n      2.6     2     1      vnl     bnbf1   vss
     MNB5   n      2.6     2     1      vnl     bnbf2   vss
     MNB6   n      12      0.5   1      vcnb    bnbd    bnbf1
     MNB7   n      12      0.5   1      vcnb    gnb     bnbf2
     MNB8   pl     6       1.5   1      bnbd    bnbd    vdd
     MNB9   pl     6       1.5   1      bnbd    gnb     vdd
-    MPA1   n      6       1     2      ibias   bpat    vss
+    MPA1   n      6       1     1      ibias   bpat    vss
     MPA2   n      12      0.5   1      refp    bpaf1   bpat
     MPA3   n      12      0.5   1      ya      bpaf2   bpat
-    MPA4   pl     15      1.5   2      vpl     bpaf1   vdd
-    MPA5   pl     15      1.5   2      vpl     bpaf2   vdd
+    MPA4   pl     15      1.5   1      vpl     bpaf1   vdd
+    MPA5   pl     15      1.5   1      vpl     bpaf2   vdd
     MPA6   pl     16      0.5   1      vcpb    bpad    bpaf1
     MPA7   pl     16      0.5   1      vcpb    gpa     bpaf2
     MPA8   n      2       1     1      bpad    bpad    vss
     MPA9   n      2       1     1      bpad    gpa     vss
-    MPB1   n      6       1     2      ibias   bpbt    vss
+    MPB1   n      6       1     1      ibias   bpbt    vss
     MPB2   n      12      0.5   1      refp    bpbf1   bpbt
     MPB3   n      12      0.5   1      yb      bpbf2   bpbt
-    MPB4   pl     15      1.5   2      vpl     bpbf1   vdd
-    MPB5   pl     15      1.5   2      vpl     bpbf2   vdd
+    MPB4   pl     15      1.5   1      vpl     bpbf1   vdd
+    MPB5   pl     15      1.5   1      vpl     bpbf2   vdd
     MPB6   pl     16      0.5   1      vcpb    bpbd    bpbf1
     MPB7   pl     16      0.5   1      vcpb    gpb     bpbf2
     MPB8   n      2       1     1      bpbd    bpbd    vss
@@ -98,6 +99,14 @@ set devices {
 
 # The slow-mode diode MD2 sits in a well of its own, tied to its source.
 set bodies {MD2 rn}
+
+# Booster units drawn with two fingers share their drain, as the
+# schematic's nf 2 devices do. Each booster's inner nodes then carry about
+# a fifth less capacitance, worth 2 degrees of the PMOS booster's margin at ff.
+set fingers {
+    MNA1 2  MNA2 2  MNA3 2  MNB1 2  MNB2 2  MNB3 2
+    MPA1 2  MPA4 2  MPA5 2  MPB1 2  MPB4 2  MPB5 2
+}
 
 # Capacitors give the top plate first, resistors the end at the top.
 #   name   kind   w       l     top     bottom
@@ -139,15 +148,14 @@ set rows {
         {vss ibias rz cmbias tail xa xb inp inn}
     cross {MB18 M2 M1 M1 M2 M2 M1 M1 M2 MB21}
         {vss ibias vnl vpl tail xa xb inp inn}
-    cascode_n {MNA1 MNA1 MNA2 MNA3 MNA3 MNA2 MNA8 MNA9 MNA4 MNA6 MNA5 MNA7 C1
-               DC MC1 MC2 MC2 MC1 MC1 MC2 MC2 MC1 DC C2 MNB7 MNB5 MNB6 MNB4
-               MNB9 MNB8 MNB2 MNB3 MNB3 MNB2 MNB1 MNB1}
+    cascode_n {MNA1 MNA2 MNA3 MNA8 MNA9 MNA4 MNA6 MNA5 MNA7 C1 DC MC1 MC2 MC2
+               MC1 MC1 MC2 MC2 MC1 DC C2 MNB7 MNB5 MNB6 MNB4 MNB9 MNB8 MNB3 MNB2
+               MNB1}
         {vss vdd bnat/bnbt bnaf1/bnbf1 bnaf2/bnbf2 bnad/bnbd vpbb refn vnl
          vcnb xa xb outn outp gna gnb}
-    cascode_p {C3 MPA1 MPA1 MPA2 MPA3 MPA8 MPA9 MPA6 MPA7 MPA4 MPA4 MPA5 MPA5
-               DM MC3 MC4 MC4 MC3 MC3 MC4 MC4 MC3 MC4 MC3 MC3 MC4 MC4 MC3 MC3
-               MC4 DM MPB5 MPB5 MPB4 MPB4 MPB7 MPB6 MPB9 MPB8 MPB3 MPB2 MPB1
-               MPB1 C4}
+    cascode_p {C3 MPA1 MPA2 MPA3 MPA8 MPA9 MPA6 MPA7 MPA4 MPA5 DM MC3 MC4 MC4
+               MC3 MC3 MC4 MC4 MC3 MC4 MC3 MC3 MC4 MC4 MC3 MC3 MC4 DM MPB5 MPB4
+               MPB7 MPB6 MPB9 MPB8 MPB3 MPB2 MPB1 C4}
         {vdd vss bpat/bpbt bpaf1/bpbf1 bpaf2/bpbf2 bpad/bpbd ibias refp vpl
          vcpb ya yb outn outp gpa gpb}
     load {DL ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML1 ML2 ML2 ML1 ML2 ML1 ML1 ML2
@@ -285,10 +293,11 @@ proc extent {rects} {
 # Each unit is described by its outline, its drops (net, kind, x and the
 # y where the drop leaves the unit, all relative to the cell's origin) and
 # its well, which decides the gap to its neighbours.
-proc mos_unit {model w l gate drain source body} {
+proc mos_unit {model w l fingers gate drain source body} {
     set p [sky130::${model}_defaults]
     dict set p w $w
     dict set p l $l
+    dict set p nf $fingers
     dict set p botc 0
     set cell [generate $model $p]
     set s [shapes $cell]
@@ -300,18 +309,20 @@ proc mos_unit {model w l gate drain source body} {
         lassign $r a b c d
         lappend contacts [list [expr {($a + $c)/2}] [expr {($b + $d)/2}]]
     }
-    set contacts [lsort -real -index 1 $contacts]
-    lassign [lindex $contacts end] gate_x gate_y
-    set strips [lsort -real -index 0 [lrange $contacts 0 end-1]]
-    lassign [lindex $strips 0] source_x source_y
-    lassign [lindex $strips 1] drain_x drain_y
-    set ring_x [expr {$x1 + 0.085}]
-    set ring_y [expr {$y2 - 0.085}]
-    return [list $cell [list $x1 $y1 $x2 $y2] [list \
-        [list $source diffusion $source_x $source_y] \
-        [list $drain  diffusion $drain_x  $drain_y] \
-        [list $gate   gate      $gate_x   $gate_y] \
-        [list $body   ring      $ring_x   $ring_y]] \
+    set gate_y [lindex [lsort -real -index 1 $contacts] end 1]
+    set pins {}
+    set index 0
+    foreach contact [lsort -real -index 0 $contacts] {
+        lassign $contact x y
+        if {abs($y - $gate_y) < 0.01} {
+            lappend pins [list $gate gate $x $y]
+        } else {
+            lappend pins [list [expr {$index % 2 ? $drain : $source}] diffusion $x $y]
+            incr index
+        }
+    }
+    lappend pins [list $body ring [expr {$x1 + 0.085}] [expr {$y2 - 0.085}]]
+    return [list $cell [list $x1 $y1 $x2 $y2] $pins \
         [expr {$pfet ? "nwell/$body" : "substrate"}]]
 }
 
@@ -373,7 +384,8 @@ set units [dict create]
 foreach {name model w l count gate drain source} $devices {
     set body [expr {[string match p* $model] ? "vdd" : "vss"}]
     if {[dict exists $bodies $name]} { set body [dict get $bodies $name] }
-    dict set units $name [mos_unit [dict get $models $model] $w $l $gate $drain $source $body]
+    set nf [expr {[dict exists $fingers $name] ? [dict get $fingers $name] : 1}]
+    dict set units $name [mos_unit [dict get $models $model] $w $l $nf $gate $drain $source $body]
 }
 foreach {name kind w l top bottom} $passives {
     dict set units $name [${kind}_unit $w $l $top $bottom]
