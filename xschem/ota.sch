@@ -66,8 +66,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -1040 210 0 0 {name=MNA2 L=0.5 W=20 nf=2 mult
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 210 0 1 {name=MNA3 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 510 0 1 {name=MNA4 L=2 W=2.6 nf=1 mult=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -640 510 0 0 {name=MNA5 L=2 W=2.6 nf=1 mult=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 360 0 1 {name=MNA6 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -640 360 0 0 {name=MNA7 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 360 0 1 {name=MNA6 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -640 360 0 0 {name=MNA7 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1200 60 0 1 {name=MNA8 L=1.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -640 60 0 0 {name=MNA9 L=1.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -550 130 2 0 {name=C1 W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -76,8 +76,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 210 0 1 {name=MNB2 L=0.5 W=20 nf=2 mult=
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 210 0 0 {name=MNB3 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 510 0 0 {name=MNB4 L=2 W=2.6 nf=1 mult=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 510 0 1 {name=MNB5 L=2 W=2.6 nf=1 mult=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 nrd=0.1115 nrs=0.1115 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MNB6 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 640 360 0 1 {name=MNB7 L=0.5 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MNB6 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 360 0 1 {name=MNB7 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 60 0 0 {name=MNB8 L=1.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 60 0 1 {name=MNB9 L=1.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 550 130 2 1 {name=C2 W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -744,7 +744,7 @@ N -4580 -360 -4580 -330 {lab=vdd}
 N -4580 -360 -4380 -360 {lab=vdd}
 N -4380 -360 -4240 -360 {lab=vdd}
 C {lab_pin.sym} -4580 -360 0 0 {name=l911 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -4400 -300 0 0 {name=MD1 L=1 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -4400 -300 0 0 {name=MD1 L=0.5 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -4380 -360 -4380 -330 {lab=vdd}
 N -4380 -330 -4380 -300 {lab=vdd}
 N -4420 -300 -4420 -250 {lab=rp}
