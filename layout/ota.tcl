@@ -58,8 +58,8 @@ set devices {
     MNA3   pl     10      0.5   1      xa      bnaf2   bnat
     MNA4   n      2.6     2     1      vnl     bnaf1   vss
     MNA5   n      2.6     2     1      vnl     bnaf2   vss
-    MNA6   n      12      0.5   1      vcnb    bnad    bnaf1
-    MNA7   n      12      0.5   1      vcnb    gna     bnaf2
+    MNA6   n      10      0.5   1      vcnb    bnad    bnaf1
+    MNA7   n      10      0.5   1      vcnb    gna     bnaf2
     MNA8   pl     6       1.5   1      bnad    bnad    vdd
     MNA9   pl     6       1.5   1      bnad    gna     vdd
     MNB1   pl     12      1     1      vpbb    bnbt    vdd
@@ -67,8 +67,8 @@ set devices {
     MNB3   pl     10      0.5   1      xb      bnbf2   bnbt
     MNB4   n      2.6     2     1      vnl     bnbf1   vss
     MNB5   n      2.6     2     1      vnl     bnbf2   vss
-    MNB6   n      12      0.5   1      vcnb    bnbd    bnbf1
-    MNB7   n      12      0.5   1      vcnb    gnb     bnbf2
+    MNB6   n      10      0.5   1      vcnb    bnbd    bnbf1
+    MNB7   n      10      0.5   1      vcnb    gnb     bnbf2
     MNB8   pl     6       1.5   1      bnbd    bnbd    vdd
     MNB9   pl     6       1.5   1      bnbd    gnb     vdd
     MPA1   n      6       1     1      ibias   bpat    vss
@@ -91,7 +91,7 @@ set devices {
     MPB9   n      2       1     1      bpbd    gpb     vss
     MX1    p      1       0.15  1      slow    slowb   vdd
     MX2    n      0.42    0.15  1      slow    slowb   vss
-    MD1    pl     5       1     1      rp      rp      vdd
+    MD1    pl     10      0.5   2      rp      rp      vdd
     MS1    p      4       0.15  1      slow    rp      vdd
     MD2    pl     10      0.5   2      tail    tail    rn
     MS2    n      4       0.15  1      slowb   rn      tail
@@ -104,7 +104,8 @@ set bodies {MD2 rn}
 # schematic's nf 2 devices do. Each booster's inner nodes then carry about
 # a fifth less capacitance, worth 2 degrees of the PMOS booster's margin at ff.
 set fingers {
-    MNA1 2  MNA2 2  MNA3 2  MNB1 2  MNB2 2  MNB3 2
+    MNA1 2  MNA2 2  MNA3 2  MNA6 2  MNA7 2
+    MNB1 2  MNB2 2  MNB3 2  MNB6 2  MNB7 2
     MPA1 2  MPA4 2  MPA5 2  MPB1 2  MPB4 2  MPB5 2
 }
 
@@ -113,8 +114,8 @@ set fingers {
 set passives {
     CL1    cap    28      28    outp    vss
     CL2    cap    28      28    outn    vss
-    C1     cap    4.5     4.5   gna     vss
-    C2     cap    4.5     4.5   gnb     vss
+    C1     cap    4       4     gna     vss
+    C2     cap    4       4     gnb     vss
     C3     cap    7.5     7.5   gpa     vss
     C4     cap    7.5     7.5   gpb     vss
     R1     res    0.35    28.5  refp    rp
@@ -135,7 +136,7 @@ set passives {
 set rows {
     passive {R1 CL1 CL2 R2}
         {vss outp outn refp rp/rn refn}
-    slow {MD1 MS1 MX1 MX2 MS2 MD2 MD2}
+    slow {MD1 MD1 MS1 MX1 MX2 MS2 MD2 MD2}
         {vss vdd tail rp/rn slowb slow}
     tail_low {DT MT2 MT2 MT3 MT2 MT2 MT3 MT2 MT2 MT3 MT3 MT1 MT1 MT3 MT1 MT1
               MT3 MT1 MT1 DT}
@@ -182,7 +183,11 @@ set trunks {
 }
 
 set ports  {vdd vss inp inn outp outn cmc cmbias ibias slow}
-set probes {tail refn refp xa xb ya yb gna gnb gpa gpb bnaf2 bnbf2 bpaf2 bpbf2}
+set probes {
+    tail refn refp xa xb ya yb gna gnb gpa gpb
+    bnat bnbt bnaf1 bnbf1 bnaf2 bnbf2 bnad bnbd
+    bpat bpbt bpaf1 bpbf1 bpaf2 bpbf2 bpad bpbd
+}
 
 # --------------------------------------------------------------------------
 # Drawing rules
