@@ -102,11 +102,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 -220 0 0 {name=MPB8 L=1 W=2 nf=1 mult=1 ad=0
 C {sky130_fd_pr/nfet_01v8.sym} 640 -220 0 1 {name=MPB9 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -290 0 1 {name=C4 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {n booster tail, 60 uA} -910 82 0 0 0.2 0.2 {}
-T {sink, folded branch plus half tail} -1230 532 0 1 0.2 0.2 {}
+T {long sink, fold plus half tail} -1230 532 0 1 0.2 0.2 {}
 T {mirror, L 1.5 for gain} -1230 82 0 1 0.2 0.2 {}
 T {n booster ugf 1.5 x loop ugf} -630 244 0 1 0.2 0.2 {}
 T {p booster tail, 60 uA} -910 -198 0 0 0.2 0.2 {}
-T {source, folded branch plus half tail} -1230 -648 0 1 0.2 0.2 {}
+T {long source, fold plus half tail} -1230 -648 0 1 0.2 0.2 {}
 T {p booster ugf 1.5 x loop ugf} -630 -416 0 1 0.2 0.2 {}
 T {input pair, wide for tail headroom} -270 -38 0 0 0.2 0.2 {}
 T {nmos cascode, room at ff low swing} -270 -198 0 0 0.2 0.2 {}
@@ -114,11 +114,11 @@ T {pmos cascode, short and wide for ff swing} -270 -378 0 0 0.2 0.2 {}
 T {load, nf 1 to match MB13} -270 -538 0 0 0.2 0.2 {}
 T {1.6 pF load, sets noise bandwidth} -20 -345 0 1 0.2 0.2 {}
 T {n booster tail, 60 uA} 910 82 0 1 0.2 0.2 {}
-T {sink, folded branch plus half tail} 1230 532 0 0 0.2 0.2 {}
+T {long sink, fold plus half tail} 1230 532 0 0 0.2 0.2 {}
 T {mirror, L 1.5 for gain} 1230 82 0 0 0.2 0.2 {}
 T {n booster ugf 1.5 x loop ugf} 630 244 0 0 0.2 0.2 {}
 T {p booster tail, 60 uA} 910 -198 0 1 0.2 0.2 {}
-T {source, folded branch plus half tail} 1230 -648 0 0 0.2 0.2 {}
+T {long source, fold plus half tail} 1230 -648 0 0 0.2 0.2 {}
 T {p booster ugf 1.5 x loop ugf} 630 -416 0 0 0.2 0.2 {}
 T {input pair, wide for tail headroom} 270 -38 0 1 0.2 0.2 {}
 T {nmos cascode, room at ff low swing} 270 -198 0 1 0.2 0.2 {}
