@@ -132,7 +132,10 @@ set passives {
 # slow-mode switches) must lie above their source and drain tracks, because
 # the gate's via stack sits between the two diffusion drops. The two tail
 # rows mirror each other, so that MT1 and MT2 share a centroid in both
-# directions.
+# directions. Each booster is one block, its NMOS and PMOS halves side by
+# side at the end of the cascode row that it drives, so that its inner nets
+# stay in one channel. Spread over several rows on trunks, that wiring left
+# the PMOS boosters 36 to 39 degrees of phase margin at ff and ss.
 set rows {
     passive {R1 CL1 CL2 R2}
         {vss outp outn refp rp/rn refn}
