@@ -14,12 +14,12 @@ gain-boosted ota in the slow mode, levels, margins and loops
 
 * Gate capacitance copied onto the broken loops: cgg of M1 and of MT3 in
 * the tt schematic operating point with slow asserted.
-.param cgate_in  = 60f
-.param cgate_cmc = 142f
+.param cgate_in  = 58f
+.param cgate_cmc = 136f
 
 * Drain current of M1 per unit of ib_ota in the tt schematic operating
 * point with slow asserted, so that gm/Id needs no device probe.
-.param id_pair_ratio = 31.4
+.param id_pair_ratio = 21.0
 
 * Every stacked device and booster source and sink keeps about 4 Vt.
 .param margin = 0.1
