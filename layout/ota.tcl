@@ -12,99 +12,101 @@
 # schematic's W. A narrow unit keeps the schematic's finger width, because
 # the narrow-width shift of a wider tail unit moved the output common mode
 # by 19 mV.
-#   name   model  w       l     units  gate       drain      source
+#   name   model  w       l     units  gate       drain        source
 set devices {
-    MT1    n      2.925   1     12     ibias      tail       vss
-    MT2    n      2.925   1     12     ibias      tail       vss
-    MT3    n      2.925   1     12     cmc        tail       vss
-    DT     n      2.925   1     4      vss        vss        vss
-    M1     nl     9       0.25  8      inp        xa         tail
-    M2     nl     9       0.25  8      inn        xb         tail
-    MC1    nl     16      0.3   4      gna        outn       xa
-    MC2    nl     16      0.3   4      gnb        outp       xb
-    DC     nl     16      0.3   2      vss        vss        vss
-    MC3    pl     12.5    0.35  8      gpa        outn       ya
-    MC4    pl     12.5    0.35  8      gpb        outp       yb
-    DM     pl     12.5    0.35  2      vdd        vdd        vdd
-    ML1    pl     20      1     12     vpb        ya         vdd
-    ML2    pl     20      1     12     vpb        yb         vdd
-    DL     pl     20      1     2      vdd        vdd        vdd
-    MB0    n      2       1     1      ibias      ibias      vss
-    MB1    pl     4       1     1      vpbb       vpbb       vdd
-    MB2    n      2       1     1      ibias      vpbb       vss
-    MB3    pl     4       1     1      vpbb       vcnb       vdd
-    MB4    n      0.42    3     1      vcnb       vcnb       vss
-    MB5    pl     1       1     1      vcpb       vcpb       vdd
-    MB6    n      2       1     1      ibias      vcpb       vss
-    MB7    pl     4       0.5   1      vpbc       vpbc       refp
-    MB8    n      2       1     1      ibias      vpbc       vss
-    MB9    pl     4       0.5   1      vpbc       vpb        rb
-    MB10   pl     9.41    1     1      vpb        rb         vdd
-    MB11   n      2       1     1      ibias      vpb        vss
-    MB12   pl     2       1     1      vpbb       refn       vdd
-    MB13   pl     20      1     4      vpb        rc         vdd
-    MB14   pl     16      0.5   2      vpbc       cmbias     rc
-    MB15A  nl     12      0.25  1      inp        cmbias     rz
-    MB15B  nl     12      0.25  1      inn        cmbias     rz
-    MB16A  n      2.925   1     2      ibias      rz         vss
-    MB16B  n      2.685   1     2      ibias      rz         vss
-    MB17   n      2.925   1     2      cmbias     rz         vss
-    MB18   n      0.6     2     1      vnl        vnl        vss
-    MB19   pl     4       1     1      vpbb       vnl        vdd
-    MB20   pl     6       1.5   1      vpl        vpl        vdd
-    MB21   n      2       1     1      ibias      vpl        vss
-    MNA1   pl     12      1     1      vpbb       bnat       vdd
-    MNA2   pl     10      0.5   1      refn       bnaf1      bnat
-    MNA3   pl     10      0.5   1      xa         bnaf2      bnat
-    MNA4   n      2.6     2     1      vnl        bnaf1      vss
-    MNA5   n      2.6     2     1      vnl        bnaf2      vss
-    MNA6   n      10      0.5   1      vcnb       bnad       bnaf1
-    MNA7   n      10      0.5   1      vcnb       gna        bnaf2
-    MNA8   pl     6       1.5   1      bnad       bnad       vdd
-    MNA9   pl     6       1.5   1      bnad       gna        vdd
-    MNB1   pl     12      1     1      vpbb       bnbt       vdd
-    MNB2   pl     10      0.5   1      refn       bnbf1      bnbt
-    MNB3   pl     10      0.5   1      xb         bnbf2      bnbt
-    MNB4   n      2.6     2     1      vnl        bnbf1      vss
-    MNB5   n      2.6     2     1      vnl        bnbf2      vss
-    MNB6   n      10      0.5   1      vcnb       bnbd       bnbf1
-    MNB7   n      10      0.5   1      vcnb       gnb        bnbf2
-    MNB8   pl     6       1.5   1      bnbd       bnbd       vdd
-    MNB9   pl     6       1.5   1      bnbd       gnb        vdd
-    MPA1   n      6       1     1      ibias      bpat       vss
-    MPA2   n      12      0.5   1      refp       bpaf1      bpat
-    MPA3   n      12      0.5   1      ya         bpaf2      bpat
-    MPA4   pl     15      1.5   1      vpl        bpaf1      vdd
-    MPA5   pl     15      1.5   1      vpl        bpaf2      vdd
-    MPA6   pl     16      0.5   1      vcpb       bpad       bpaf1
-    MPA7   pl     16      0.5   1      vcpb       gpa        bpaf2
-    MPA8   n      2       1     1      bpad       bpad       vss
-    MPA9   n      2       1     1      bpad       gpa        vss
-    MPB1   n      6       1     1      ibias      bpbt       vss
-    MPB2   n      12      0.5   1      refp       bpbf1      bpbt
-    MPB3   n      12      0.5   1      yb         bpbf2      bpbt
-    MPB4   pl     15      1.5   1      vpl        bpbf1      vdd
-    MPB5   pl     15      1.5   1      vpl        bpbf2      vdd
-    MPB6   pl     16      0.5   1      vcpb       bpbd       bpbf1
-    MPB7   pl     16      0.5   1      vcpb       gpb        bpbf2
-    MPB8   n      2       1     1      bpbd       bpbd       vss
-    MPB9   n      2       1     1      bpbd       gpb        vss
-    MX1    p      1       0.15  1      slow       slowb      vdd
-    MX2    n      0.42    0.15  1      slow       slowb      vss
-    MS1    p      4       0.15  1      slow       rp         vdd
-    MS2    n      4       0.15  1      slowb      rn         tail
-    MS3    n      1       0.15  1      slow       refp_sink  vss
-    MS4    p      1       0.15  1      slowb      refp_feed  vdd
-    MS5    n      1       0.15  1      slow       refn_sink  vss
-    MS6    p      1       0.15  1      slowb      refn_feed  vdd
-    MP1    pl     8       1     1      vpbb       refp       refp_feed
-    MP2    pl     4       1     1      vpbb       refn_gate  refn_feed
-    MD1    n      0.5     2     1      vdd        vdd        refp_foot
-    MD2    n      0.5     4     1      refn_gate  refn_gate  tail
-    MD3    nl     5       1     1      refp       refp       refp_foot
-    MD4    nl     5       1     1      refn_gate  refn_gate  refn
-    MK1    n      4       1     1      ibias      refp_foot  refp_sink
-    MK2    n      4       1     1      ibias      refn       refn_sink
+    MT1    n      2.925   1     12     ibias      tail         vss
+    MT2    n      2.925   1     12     ibias      tail         vss
+    MT3    n      2.925   1     12     cmc        tail         vss
+    DT     n      2.925   1     4      vss        vss          vss
+    M1     nl     9       0.25  8      inp        xa           tail
+    M2     nl     9       0.25  8      inn        xb           tail
+    MC1    nl     16      0.3   4      gna        outn         xa
+    MC2    nl     16      0.3   4      gnb        outp         xb
+    DC     nl     16      0.3   2      vss        vss          vss
+    MC3    pl     12.5    0.35  8      gpa        outn         ya
+    MC4    pl     12.5    0.35  8      gpb        outp         yb
+    DM     pl     12.5    0.35  2      vdd        vdd          vdd
+    ML1    pl     20      1     12     vpb        ya           vdd
+    ML2    pl     20      1     12     vpb        yb           vdd
+    DL     pl     20      1     2      vdd        vdd          vdd
+    MB0    n      2       1     1      ibias      ibias        vss
+    MB1    pl     4       1     1      vpbb       vpbb         vdd
+    MB2    n      2       1     1      ibias      vpbb         vss
+    MB3    pl     4       1     1      vpbb       vcnb         vdd
+    MB4    n      0.42    3     1      vcnb       vcnb         vss
+    MB5    pl     1       1     1      vcpb       vcpb         vdd
+    MB6    n      2       1     1      ibias      vcpb         vss
+    MB7    pl     4       0.5   1      vpbc       vpbc         refp
+    MB8    n      2       1     1      ibias      vpbc         vss
+    MB9    pl     4       0.5   1      vpbc       vpb          rb
+    MB10   pl     9.41    1     1      vpb        rb           vdd
+    MB11   n      2       1     1      ibias      vpb          vss
+    MB12   pl     2       1     1      vpbb       refn         vdd
+    MB13   pl     20      1     4      vpb        rc           vdd
+    MB14   pl     16      0.5   2      vpbc       cmbias       rc
+    MB15A  nl     12      0.25  1      inp        cmbias       rz
+    MB15B  nl     12      0.25  1      inn        cmbias       rz
+    MB16A  n      2.925   1     2      ibias      rz           vss
+    MB16B  n      2.685   1     2      ibias      rz           vss
+    MB17   n      2.925   1     2      cmbias     rz           vss
+    MB18   n      0.6     2     1      vnl        vnl          vss
+    MB19   pl     4       1     1      vpbb       vnl          vdd
+    MB20   pl     6       1.5   1      vpl        vpl          vdd
+    MB21   n      2       1     1      ibias      vpl          vss
+    MNA1   pl     12      1     1      vpbb       bnat         vdd
+    MNA2   pl     10      0.5   1      refn       bnaf1        bnat
+    MNA3   pl     10      0.5   1      xa         bnaf2        bnat
+    MNA4   n      2.6     2     1      vnl        bnaf1        vss
+    MNA5   n      2.6     2     1      vnl        bnaf2        vss
+    MNA6   n      10      0.5   1      vcnb       bnad         bnaf1
+    MNA7   n      10      0.5   1      vcnb       gna          bnaf2
+    MNA8   pl     6       1.5   1      bnad       bnad         vdd
+    MNA9   pl     6       1.5   1      bnad       gna          vdd
+    MNB1   pl     12      1     1      vpbb       bnbt         vdd
+    MNB2   pl     10      0.5   1      refn       bnbf1        bnbt
+    MNB3   pl     10      0.5   1      xb         bnbf2        bnbt
+    MNB4   n      2.6     2     1      vnl        bnbf1        vss
+    MNB5   n      2.6     2     1      vnl        bnbf2        vss
+    MNB6   n      10      0.5   1      vcnb       bnbd         bnbf1
+    MNB7   n      10      0.5   1      vcnb       gnb          bnbf2
+    MNB8   pl     6       1.5   1      bnbd       bnbd         vdd
+    MNB9   pl     6       1.5   1      bnbd       gnb          vdd
+    MPA1   n      6       1     1      ibias      bpat         vss
+    MPA2   n      12      0.5   1      refp       bpaf1        bpat
+    MPA3   n      12      0.5   1      ya         bpaf2        bpat
+    MPA4   pl     15      1.5   1      vpl        bpaf1        vdd
+    MPA5   pl     15      1.5   1      vpl        bpaf2        vdd
+    MPA6   pl     16      0.5   1      vcpb       bpad         bpaf1
+    MPA7   pl     16      0.5   1      vcpb       gpa          bpaf2
+    MPA8   n      2       1     1      bpad       bpad         vss
+    MPA9   n      2       1     1      bpad       gpa          vss
+    MPB1   n      6       1     1      ibias      bpbt         vss
+    MPB2   n      12      0.5   1      refp       bpbf1        bpbt
+    MPB3   n      12      0.5   1      yb         bpbf2        bpbt
+    MPB4   pl     15      1.5   1      vpl        bpbf1        vdd
+    MPB5   pl     15      1.5   1      vpl        bpbf2        vdd
+    MPB6   pl     16      0.5   1      vcpb       bpbd         bpbf1
+    MPB7   pl     16      0.5   1      vcpb       gpb          bpbf2
+    MPB8   n      2       1     1      bpbd       bpbd         vss
+    MPB9   n      2       1     1      bpbd       gpb          vss
+    MX1    p      1       0.15  1      slow       slowb        vdd
+    MX2    n      0.42    0.15  1      slow       slowb        vss
+    MS1    p      4       0.15  1      slow       rp           vdd
+    MS2    n      4       0.15  1      slowb      rn           tail
+    MS3    n      1       0.15  1      slow       refp_sink    vss
+    MS4    p      1       0.15  1      slowb      refp_feed    vdd
+    MS5    n      1       0.15  1      slow       refn_sink    vss
+    MS6    p      1       0.15  1      slowb      refn_feed    vdd
+    MP1    pl     8       1     1      vpbb       refp         refp_feed
+    MP2    pl     4       1     1      vpbb       refn_gate    refn_feed
+    MD1    n      0.5     2     1      vdd        vdd          refp_foot
+    MD2    n      0.5     4     1      refn_gate  refn_gate    tail
+    MD3    nl     5       1     1      refp       refp         refp_foot
+    MD4    nl     5       1     1      refn_gate  refn_gate    refn
+    MK1    n      4       1     1      ibias      refp_foot    refp_sink
+    MK2    n      4       1     1      ibias      refn         refn_sink
+    MB22   n      1       1     1      ibias      ibias        ibias_switch
+    MS7    n      1       0.15  1      slow       ibias_switch vss
 }
 
 # Booster units drawn with two fingers share their drain, as the
@@ -152,9 +154,9 @@ set rows {
     tail_low {DT MT2 MT2 MT3 MT2 MT2 MT3 MT2 MT2 MT3 MT3 MT1 MT1 MT3 MT1 MT1
               MT3 MT1 MT1 DT}
         {vss tail ibias cmc}
-    tail {MB0 MB2 MB4 DT MT1 MT1 MT3 MT1 MT1 MT3 MT1 MT1 MT3
+    tail {MS7 MB22 MB0 MB2 MB4 DT MT1 MT1 MT3 MT1 MT1 MT3 MT1 MT1 MT3
           MT3 MT2 MT2 MT3 MT2 MT2 MT3 MT2 MT2 DT MB6 MB8 MB11}
-        {vss tail ibias cmc vpbb vcnb vcpb vpbc vpb}
+        {vss ibias_switch tail ibias cmc vpbb vcnb vcpb vpbc vpb slow}
     pair {MB16A MB16A MB17 MB15A M1 M2 M2 M1 M1 M2 M2 M1 MB15B MB17 MB16B
           MB16B}
         {vss ibias rz cmbias tail xa xb inp inn}
@@ -185,7 +187,7 @@ set rows {
 # an input and an output trunk moved the interstage gain by 0.7%.
 set trunks {
     vss     {0 0}    vdd     {1 1}    tail    {2 2}    ibias   {3 3}
-    inp     {4 -}    inn     {- 4}
+    inp     {4 -}    inn     {- 4}    slow    {5 -}
     xa      {6 -}    xb      {- 6}    ya      {7 -}    yb      {- 7}
     vpbb    {8 -}    vpbc    {- 8}    vcnb    {9 -}    vpb     {- 9}
     vcpb    {10 -}   cmc     {- 10}   refn    {11 -}   refp    {- 11}
