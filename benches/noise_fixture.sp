@@ -29,9 +29,10 @@ XCfn   outn  snp   sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 XCsp   snp   bp    sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 XCsn   snn   bn    sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 
-* The 1 Tohm bench resistors are kept silent. Their thermal noise on the
-* summing nodes rises as 1/f^2 below a few kHz and stands for no device of
-* the stage, whose switch noise is the sampled kT/C.
+* The 1 Tohm bench resistors are kept silent. Their noise power on the
+* summing nodes rises as 1/f^2 toward DC and would add about 50 uV to a band
+* that starts at 1 Hz, yet it stands for no device of the stage, whose
+* switch noise is the sampled kT/C.
 Rsp    snp   vcmi  1e12 noisy=0
 Rsn    snn   vcmi  1e12 noisy=0
 
