@@ -157,9 +157,9 @@ print cap_ff kt_c_uv
 * Amplifier noise
 * ------------------------------------------------------------------------
 
-* The band runs from 1 Hz, four decades under the 1/f corner of the input
-* density (about 20 kHz at tt), to 1 GHz, where the density has fallen
-* nearly 60 dB past the closed loop's bandwidth of about 2 MHz.
+* The band runs from 1 Hz, nearly four decades under the 1/f corner of the
+* input density (about 8 kHz), to 1 GHz, where the density has fallen by
+* 54 dB or more past the closed loop's bandwidth of 1.4 to 2.5 MHz.
 noise v(outp, outn) vinp dec 20 1 1e9
 setplot noise1
 let input_density_nv = 1e9 * onoise_spectrum / 2
