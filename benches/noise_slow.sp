@@ -158,8 +158,8 @@ print cap_ff kt_c_uv
 * ------------------------------------------------------------------------
 
 * The band runs from 1 Hz, nearly four decades under the 1/f corner of the
-* input density (about 8 kHz), to 1 GHz, where the density has fallen by
-* 54 dB or more past the closed loop's bandwidth of 1.4 to 2.5 MHz.
+* input density (about 6 kHz), to 1 GHz, where the density has fallen by
+* 57 dB or more past the closed loop's bandwidth of 1.0 to 1.8 MHz.
 noise v(outp, outn) vinp dec 20 1 1e9
 setplot noise1
 let input_density_nv = 1e9 * onoise_spectrum / 2
