@@ -89,6 +89,7 @@ test: netlists logic flow layout
 	tclsh tests/logic_tests.tcl
 	tclsh tests/flow_tests.tcl
 	tclsh tests/model_tests.tcl
+	tclsh tests/ota_tests.tcl
 	@status=0; jobs=""; \
 	for config in $(CONFIGS); do \
 	    log=build/$$(basename $$config .toml).signoff.log; \

@@ -162,6 +162,8 @@ let gbw_mhz = gbw_hz / 1e6
 let beta_gbw_mhz = loop_ugf_hz / 1e6
 let p2_mhz = p2_hz / 1e6
 print phase_margin_deg gbw_mhz beta_gbw_mhz p2_mhz
+set loop_mhz = $&beta_gbw_mhz
+set p2_value = $&p2_mhz
 
 * ------------------------------------------------------------------------
 * Common-mode loop, amplify phase
@@ -236,5 +238,7 @@ end
 print boost_n_dc_db boost_p_dc_db boost_n_ugf_mhz boost_p_ugf_mhz boost_n_pm boost_p_pm
 print boost_phase_margin_deg
 .endc
+
+.include booster_speed.sp
 
 .end
