@@ -354,3 +354,44 @@ Fast margins voided the slow noise runs
    (0.20 and 0.42 V), and every run voided with the loads 0.08 V and the
    booster sinks 0.26 V short. The slow deck takes the slow amplifier
    bench's margin of 0.1 V and its level windows.
+
+Layout: metal1 pads too close on the slow-mode switches
+   The first drawing of the slow-mode row gave metal1 spacing errors
+   (m1.2 in KLayout, met1.2 in Magic): the 0.32 um metal1 pads on the drops
+   of the L = 0.15 um devices were only 0.12 um apart. Diffusion drops use a
+   0.26 um pad. signoff/ota.toml, DRC.
+
+Layout: tail units of the wrong finger width
+   The first redrawn tail used single 5.85 um fingers, but the schematic's
+   tail and replica units are two fingers of 2.925 um. The narrow-width
+   shift moved the tail current against its replica, and the extracted
+   output common mode sat 17.9 mV off vcm at tt, so the ota bench voided
+   and the phase-margin row gave no value. The tail is drawn in 2.925 um
+   units: -0.93 mV. signoff/ota.toml.
+
+Layout: booster margin lost to wiring
+   With each booster spread over four or five rows, the extracted PMOS
+   booster's phase margin was 39.2 deg at ss and 35.8 deg at ff, against
+   56.8 and 50.5 deg in the schematic. The booster's inner nets ran on
+   long trunks with 63 to 67 fF of wiring, found by dropping the parasitics
+   of chosen nets in a trimmed copy of the bench. Compact booster blocks,
+   the mirror beside its cascodes, units hung from the top of their row and
+   two-finger units brought it to 52.7 deg at ss and 48.0 deg at ff.
+   signoff/ota.toml and the ota bench on the extraction.
+
+Layout: MIM spacing once units hung from the row top
+   The capacitors came too close to the channel's metal3 (capm.2b and
+   capm.11) once units hung from the top of their row. They hang 1.0 um
+   lower. signoff/ota.toml, DRC.
+
+Output common mode after reset off by 11 to 13 mV on the extraction
+   The redrawn amplifier's extraction moved the gain deck's output
+   common mode after reset to -10.8, -13.1 and -11.8 mV at tt, ss and ff,
+   against 10 mV, while the ota bench, which holds the control node at the
+   switched-capacitor CMFB's ideal relation, showed the replica within
+   1.1 mV. The schematic had given -6.2, -7.6 and -7.4 mV. The replica unit
+   MB16B was trimmed from 5.37 to 5.57 um (0.1 um moves the stage's output
+   common mode by about 3.7 mV and the ota bench's by about 1.6 mV), which
+   puts the gain deck at 4.4, 5.9 and 4.8 mV and the ota bench at 2.6,
+   3.1 and 3.1 mV. The gain and ota benches at tt, ss and ff on the
+   extraction.

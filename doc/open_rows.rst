@@ -310,3 +310,49 @@ ss and ff.
 A replica that also copies the reference resistors, or switches of the
 CMFB with less charge on the control node, would narrow the spread; both
 change the drawn core and were not tried here.
+
+5 booster_speed on the extracted amplifier
+==========================================
+
+The row holds the slower booster's unity-gain frequency at 1.5 times the
+loop's, beta x GBW, or more, so that the booster doublet settles faster
+than the loop. The redrawn schematic meets it at every corner (1.93, 2.15
+and 1.55 at tt, ss and ff), but the extracted core gives @BOOSTERFIG@ in the
+whole run named in doc/datasheet_table.rst. The extraction lowers both
+boosters' unity-gain frequency by about a quarter (N booster 252, 226 and
+254 MHz in the schematic against 192, 175 and 191 MHz extracted, at tt,
+ss and ff) while beta x GBW moves by under 1%. The boosters drive the
+cascode gates gna, gnb, gpa and gpb, whose drawn tracks run the whole
+length of the interdigitated cascode rows, and that wiring adds to the
+booster's output capacitance, which sets its unity-gain frequency. At ff
+the N booster is the slower, 1.15 times the loop.
+
+Attempts
+--------
+
+The first three are schematic runs of the ota bench
+(``signoff sim signoff/mdac.toml ota --corner C --schematic``); the rest
+are extracted runs of the same bench after each change of the drawing.
+
+1. Wider booster input pairs (MNA2/3, MNB2/3 to 20 um, MPA2/3, MPB2/3 to
+   12 um) and smaller compensation (C1, C2 4.5 x 4.5 um, C3, C4 7.5 x
+   7.5 um): the N booster at ff from 1.29 to 1.51 times the loop,
+   schematic.
+2. C1 and C2 to 4 x 4 um after the NMOS boosters' folded cascodes were
+   widened to 20 um for their slow-mode margin: 1.47 to 1.55 at ff,
+   schematic, booster margin 49 to 48 deg.
+3. The booster currents raised with the core (booster tails 60 uA instead
+   of 40): 1.93, 2.15 and 1.55 at tt, ss and ff, schematic.
+4. Layout: each booster drawn as one compact block at the end of the
+   cascode row that it drives, instead of across four or five rows, whose
+   inner nets had carried 63 to 67 fF of wiring. The extracted PMOS
+   booster's margin rose from 39.2 to 47.7 deg at ss.
+5. Layout: the PMOS booster's mirror placed beside its cascodes, booster
+   tracks lowest in their channels, units hung from the top of their row
+   and the schematic's two-finger booster devices drawn as two-finger
+   units: margin 52.7 deg at ss and 48.0 deg at ff extracted; the speed
+   figures are those above.
+
+What is left is the cascode gate wiring itself. Shorter cascode rows
+(two rows of half the length for each cascode) or a booster output stage
+with more current would raise it, and both change the drawn core again.

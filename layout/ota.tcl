@@ -47,7 +47,7 @@ set devices {
     MB15A  nl     12      0.25  1      inp        cmbias       rz
     MB15B  nl     12      0.25  1      inn        cmbias       rz
     MB16A  n      2.925   1     2      ibias      rz           vss
-    MB16B  n      2.685   1     2      ibias      rz           vss
+    MB16B  n      2.785   1     2      ibias      rz           vss
     MB17   n      2.925   1     2      cmbias     rz           vss
     MB18   n      0.6     2     1      vnl        vnl          vss
     MB19   pl     4       1     1      vpbb       vnl          vdd
