@@ -356,3 +356,17 @@ are extracted runs of the same bench after each change of the drawing.
 What is left is the cascode gate wiring itself. Shorter cascode rows
 (two rows of half the length for each cascode) or a booster output stage
 with more current would raise it, and both change the drawn core again.
+
+6 slow_boost_phase_margin at ff on the extracted amplifier
+===========================================================
+
+In the slow mode the NMOS boosters' loop keeps 49.5 deg at ff on the
+schematic, but 44.92 deg on the extraction (50.6 and 57.7 deg at tt and
+ss), against 45 deg (ota_slow bench, ``signoff sim signoff/mdac.toml
+ota_slow --corner ff`` on commit 2e5026a). The PMOS boosters keep 63.8 deg.
+The extraction adds the same cascode-gate and inner-net wiring as in
+section 5, and in the slow mode the booster's poles scale with its
+current, so the fast mode's layout fixes carry over only in part. No
+attempt has been made yet. A compensation capacitor switched onto gna and
+gnb in the slow mode alone, or a shorter drawn gate track, would raise it
+without slowing the fast mode's boosters further.
