@@ -345,3 +345,229 @@ stands in signoff/pending.
        supply, with its buffer and decoupling
      - gain and stage benches; the copy's vcmi moves by about 2.5 mV at
        its sampling edge at tt (hand run of the gain deck)
+
+7 Review of the slow mode's bias and amplifier
+==============================================
+
+The fourth review read the plan for the 100 kS/s mode's bias and the
+amplifier redrawn for both modes, against the netlists, the benches and the
+landed runs. Its findings and the runs that cover them are below. Figures
+named "whole run" come from the ``signoff run`` of both configurations in the CI run (.ci/run on a clean clone) of
+commit 59ef44c, with the amplifier extracted from its redrawn layout; the
+others name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 30 37
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - U1 the booster references refp and refn are set inside the
+       amplifier by resistors and would fall to 1 to 3 mV at a 150th of
+       the current
+     - major
+     - in the slow mode refp and refn come from a regular nfet diode
+       against an lvt nfet diode (MD1 over MD3 below vdd, MD2 under MD4
+       above the tail), fed by vpbb and ibias mirrors that slow switches
+       on, while switches open the paths through R1 and R2. The two
+       threshold voltages move together, so the level holds over process
+       and temperature
+     - ota_slow bench at tt, ss and ff (whole run), refn - tail and
+       vdd - refp printed against their windows (0.1 to 0.4 V and 0.1 to
+       0.45 V): refn - tail 0.200, 0.169 and 0.237 V, vdd - refp 0.293, 0.287 and 0.294 V at tt, ss and ff
+   * - U2 the start-up pull-up outweighs the slow reference, so the bias
+       never lets go
+     - major
+     - in the slow mode four lvt sinks of 40 um at L = 1 um are switched
+       onto nb beside XMSN, so the sink is many times the pull-up; the
+       bench measures the sink by pushing current into st
+     - bias_slow bench from a 100 ns step and a 5 us ramp, final values
+       averaged over 150 to 160 us: sink over pull-up 28.6, 37.5 and 21.7 at tt, ss and
+       ff (whole run) and 16.4 to 48.6 at the crossings (hand runs of
+       ``signoff sim crossings/mdac.toml bias_slow``); start-up 16.1, 24.2 and 10.3 us
+   * - U3 a reference current held within 20% at every corner fails a
+       correct weak-inversion circuit
+     - major
+     - 65 nA design value held within 20% at tt only; at every corner the
+       amplifier's reference current against the bias resistor's branch
+       within 0.8 to 1.2
+     - rows slow_bias_current (tt) and slow_bias_ratio (tt, ss, ff):
+       +0.77% at tt; ratio 1.017, 1.009 and 1.026 at tt, ss and ff
+   * - U4 pending amplifier rows would hide a wrong slow-mode level
+     - major
+     - row slow_headroom, met at every corner, holds every stacked device
+       and booster source and sink at 0.1 V or more, the levels in their
+       windows and the output common mode within 10 mV; the mode's planted
+       fault leaves refp on its fast path
+     - ota_slow bench: slow_headroom 0.0099, 0.0086 and 0.0099 V at tt, ss and ff (whole
+       run); fault_slow_refp_fast_path was not caught in that run, because its patch changed only the schematic while the benches simulate the extracted core; the patch now changes the drawn core too (commit 052bbe8), and a patched copy voids the ota_slow run at tt (hand run of signoff sim), which the faults check of the next whole run judges
+   * - U5 the mode's runs cost more than CI can give
+     - major
+     - the stage decks solve with KLU; the slow benches keep short runs
+       (an explicit maximum step of 10 ns in the slow bias deck)
+     - section 8 gives the cost of each run before and after, and the
+       figures that KLU moved
+   * - U6 this stage's settling at ss is the last gain error
+     - major
+     - core current 1.5 times with the overdrive kept (input pair 72 um,
+       NMOS cascodes 64 um, PMOS cascodes 100 um at L = 0.35 um, loads
+       240 um), load capacitors 28 x 28 um, faster boosters with smaller
+       compensation
+     - rows beta_gbw, booster_speed and own_gain_error (whole run):
+       beta x GBW 130.9, 102.8 and 166.4 MHz; own gain error -0.0078, -0.0106 and -0.0104%; booster_speed 1.47, 1.70 and 1.15, open in signoff/pending (doc/open_rows.rst, section 5); gain_mismatch -0.056% to +0.052% at tt
+   * - U7 the table calls the switch bench a drawn-amplifier run, and
+       the residue plot hides the error
+     - minor
+     - every bench names what it simulates, and the table generator fails
+       on a bench without a name; the datasheet plots the residue error
+       in % of span at tt, ss and ff
+     - ``make datasheet`` on the whole run: README, doc/datasheet_table.rst
+       and doc/residue_error.png
+
+Lesser findings of the fourth review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 30 37
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - the CMFB loops and the vcmi buffer had no slow-mode margins, and
+       the vcmi bench voids a run under 5 uA
+     - minor
+     - ota_slow prints both common-mode loops, and vcmi_slow is a bench of
+       its own with weak-inversion windows
+     - rows slow_cm_phase_margin and slow_vcmi_phase_margin (whole run):
+       86.9, 87.2 and 86.5 deg; 90.4, 90.4 and 90.4 deg at tt, ss and ff
+   * - the ota bench's gate loads were strong-inversion values
+     - minor
+     - the fast bench's copies of the input and cmc gate capacitance are
+       89 fF and 200 fF from the redrawn schematic at tt, and the slow
+       bench has its own from the slow operating point
+     - ota and ota_slow benches
+   * - vcmi's buffer slews its 5.4 pF slowly after a change of mode
+     - minor
+     - printed, no row yet: the change of mode belongs to the stage at
+       100 kS/s, which is open in signoff/pending
+     - bias_slow bench: vcmi within 5 mV of its slow value 9.2 to 15.4 us
+       after slow rises, at the corners and crossings (hand runs of
+       ``signoff sim`` on commit d4aab8f), against the 20 us reset
+   * - a ladder provision, the stage fixture's next-stage bias, the
+       top_switch bias in the slow mode and the model's slow set
+     - minor
+     - belong to the stage at 100 kS/s
+     - open in signoff/pending (slow_stage)
+   * - the input pair's margin at ss
+     - minor
+     - the fast bench keeps its margin of 0.115 V for the pair, set when
+       the pair's vdsat at ss was 65 mV. The redrawn pair has a vdsat of
+       74 mV at ss, so the check there holds the pair at 46 mV above
+       vdsat, not 50 mV
+     - ota bench at ss, smallest headroom 5 mV (pair), schematic run
+
+8 Cost of the runs
+==================
+
+The cost of each bench in one whole ``signoff run`` is given below, in CPU
+minutes (user plus sys) with one thread for each ngspice run. Each figure
+was measured with ``signoff sim`` at tt (and at ss where given) on a shared
+machine, where one run moves by up to 10%, so each before and after pair
+was run back to back. ff costs of the threshold, routed and model benches
+were taken equal to ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a whole run
+     - CPU minutes before
+     - CPU minutes with KLU
+   * - stage
+     - 3
+     - 27.9
+     - 19.4
+   * - gain (30 samples, 3 nominal, 3 for fault_cmfb_reset)
+     - 36
+     - 89.7
+     - 61.9
+   * - threshold
+     - 2
+     - 9.0
+     - 7.5
+   * - routed
+     - 2
+     - 4.8
+     - 3.8
+   * - model (3, and 3 for fault_booster_reference)
+     - 6
+     - 51.4
+     - 38.4
+   * - phases, comparator, ota (both configurations), noise, bias,
+       vcmi, top_switch, logic, flow
+     - 54
+     - 31.5
+     - 31.5
+   * - total before the slow mode
+     -
+     - 214.3
+     - 162.5
+
+KLU was set once in benches/conversions.sp, so the stage, gain,
+threshold and routed decks and the model's stage and array runs all take
+it. The figures it moved are listed below, each against a tenth of its
+margin, from paired runs of ``signoff sim`` with the extracted amplifier of
+commit ababeb3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Before, after
+     - Margin
+   * - gain, tt
+     - own gain error
+     - -0.028611, -0.028596 %
+     - 0.00139 %
+   * - gain, tt, samples 1 and 2
+     - gain error
+     - -0.017107, -0.017096 % and -0.035620, -0.035345 %
+     - 0.020 % (band)
+   * - gain, tt, ss, ff
+     - output_cm_reset
+     - 5.596, 5.598; 7.404, 7.401; 5.701, 5.696 mV
+     - 4.40, 2.6, 4.3 mV
+   * - stage, tt
+     - residue_error, code_step
+     - 0.011066, 0.011078 %; 0.003781, 0.003794 %
+     - 0.189 %; 0.0162 %
+   * - stage, ff
+     - output_cm
+     - 9.104, 9.114 mV
+     - 0.886 mV
+   * - stage, ss
+     - code_step
+     - 0.005085, 0.0051 %
+     - 0.0149 %
+   * - threshold, ss
+     - threshold_edge_residue
+     - 0.010028, 0.010126 %
+     - 0.19 %
+   * - routed, ss
+     - ph1e_lead
+     - 0.6341, 0.6326 ns
+     - 0.334 ns
+   * - model, ss
+     - model_agreement
+     - 0.032169, 0.032344 %
+     - 0.0178 %
+
+A coarser print step was tried on the gain deck and rejected: 0.5 ns of
+maximum step cut its points from 5,040 to 2,981 but its CPU time only from
+139 to 114 s, and it moved the own gain error at tt by 0.0006%, four times
+a tenth of its margin. The slow mode adds the bias_slow, vcmi_slow, ota_slow and noise_slow runs at three corners and the slow fault's reruns of ota_slow, about 25 CPU minutes, most of them in the ota_slow DC sweep (about 3.5 minutes a corner). The whole of
+.ci/run on a clean clone took 29 minutes 53 seconds and 158.5 CPU minutes (user 157.1, sys 1.4) on 8 cores, on commit 59ef44c.
