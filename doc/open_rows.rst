@@ -317,8 +317,8 @@ change the drawn core and were not tried here.
 The row holds the slower booster's unity-gain frequency at 1.5 times the
 loop's, beta x GBW, or more, so that the booster doublet settles faster
 than the loop. The redrawn schematic meets it at every corner (1.93, 2.15
-and 1.55 at tt, ss and ff), but the extracted core gives @BOOSTERFIG@ in the
-whole run named in doc/datasheet_table.rst. The extraction lowers both
+and 1.55 at tt, ss and ff), but the extracted core gives 1.47, 1.70 and 1.15 in the
+CI run of commit 59ef44c. The extraction lowers both
 boosters' unity-gain frequency by about a quarter (N booster 252, 226 and
 254 MHz in the schematic against 192, 175 and 191 MHz extracted, at tt,
 ss and ff) while beta x GBW moves by under 1%. The boosters drive the

@@ -49,6 +49,24 @@ proc near {value expected tolerance} {
     return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
 }
 
+# Runs a deck in ngspice from $::work and returns the count of lines that
+# match error_pattern and a dict of the figures whose names match
+# figure_pattern
+proc run_deck {name text figure_pattern error_pattern} {
+    set path [file join $::work $name.sp]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    catch {exec ngspice -b $path 2>@1} output
+    set figures {}
+    set errors 0
+    foreach line [split $output "\n"] {
+        if {[regexp "^($figure_pattern)\\s+=\\s+(\\S+)" $line -> figure value]} { dict set figures $figure $value }
+        if {[regexp -nocase $error_pattern $line]} { incr errors }
+    }
+    return [list $errors $figures]
+}
+
 proc finish {} {
     if {[llength $::missed]} { puts "listed misses: [join $::missed {, }]" }
     puts "$::passed passed, $::failed failed"

@@ -27,18 +27,7 @@ proc deck {values} {
 }
 
 proc measure {name text} {
-    set path [file join $::work $name.sp]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    set figures {}
-    set errors 0
-    foreach line [split $output "\n"] {
-        if {[regexp {^(booster_speed|p2_over_booster)\s+=\s+(\S+)} $line -> figure value]} { dict set figures $figure $value }
-        if {[regexp -nocase {error} $line]} { incr errors }
-    }
-    return [list $errors $figures]
+    return [run_deck $name $text {booster_speed|p2_over_booster} {error}]
 }
 
 # --------------------------------------------------------------------------

@@ -57,18 +57,7 @@ proc deck {periods {drop_ph2_rise -1}} {
 }
 
 proc measure {name text} {
-    set path [file join $::work $name.sp]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    set figures {}
-    set errors 0
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+_ns)\s+=\s+(\S+)} $line -> figure value]} { dict set figures $figure $value }
-        if {[regexp {^\s*ERROR} $line]} { incr errors }
-    }
-    return [list $errors $figures]
+    return [run_deck $name $text {\w+_ns} {^\s*ERROR}]
 }
 
 # --------------------------------------------------------------------------
