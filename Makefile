@@ -90,6 +90,7 @@ test: netlists logic flow layout
 	tclsh tests/flow_tests.tcl
 	tclsh tests/model_tests.tcl
 	tclsh tests/ota_tests.tcl
+	tclsh tests/slow_headroom_tests.tcl
 	@status=0; jobs=""; \
 	for config in $(CONFIGS); do \
 	    log=build/$$(basename $$config .toml).signoff.log; \

@@ -116,7 +116,12 @@ end
 * DC gain over the swing
 * ------------------------------------------------------------------------
 
-dc vofs -0.6m 0.6m 10u
+* The sweep spans over twice the input that takes the output to the ends of
+* the swing at the lowest gain met; every point costs a gmin-stepped
+* operating point under the kit's hsa mode, and the ERROR lines below fail a
+* run whose sweep stops short of the swing. Its grid is the one of the
+* +-0.6 mV sweep that it replaced, so the gain read is the same.
+dc vofs -0.2m 0.2m 10u
 let vod = v(outp) - v(outn)
 let gain = abs(deriv(vod))
 let n = length(vod)

@@ -2,6 +2,12 @@
 * ota_fixture.sp        amplifier, broken loops and loads for both modes
 * ==========================================================================
 
+* KLU in place of the default Sparse solver halves the time of each DC sweep
+* point, which the kit's hsa mode solves by gmin stepping, and moves no figure
+* beyond numerical noise (design review, cost of the runs). The noise benches
+* use their own fixture, since KLU breaks .noise.
+.options klu
+
 * --------------------------------------------------------------------------
 * Supplies and bias
 * --------------------------------------------------------------------------

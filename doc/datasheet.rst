@@ -515,7 +515,7 @@ must turn a passing row into a failing one. The table below lists them.
    * - tests/faults/slow_refp_fast_path.patch
      - the switch that opens refp's fast resistor path in the slow mode
        tied on, so refp stays a few millivolts below vdd
-     - slow_headroom (ota_slow bench)
+     - slow_headroom (ota_slow_levels bench)
    * - tests/faults/layout_shared_gate_track.patch
      - the boosted cascode gates gna and gnb drawn on one shared track,
        which shorts them

@@ -401,8 +401,8 @@ others name their own run.
        and booster source and sink at 0.1 V or more, the levels in their
        windows and the output common mode within 10 mV; the mode's planted
        fault leaves refp on its fast path
-     - ota_slow bench: slow_headroom 0.0099, 0.0086 and 0.0099 V at tt, ss and ff (whole
-       run); fault_slow_refp_fast_path was not caught in that run, because its patch changed only the schematic while the benches simulate the extracted core; the patch now changes the drawn core too (commit 052bbe8), and a patched copy voids the ota_slow run at tt (hand run of signoff sim), which the faults check of the next whole run judges
+     - ota_slow_levels bench: slow_headroom 0.0099, 0.0086 and 0.0099 V at tt, ss and ff (whole
+       run); fault_slow_refp_fast_path was not caught in that run, because its patch changed only the schematic while the benches simulate the extracted core; the patch now changes the drawn core too (commit 052bbe8), but the whole run of da24f18 still left it uncaught, since the faulted amplifier's DC sweep never reached the swing and its ERROR voided the ota_slow run before slow_headroom was judged. slow_headroom is now judged in the ota_slow_levels bench, one operating point with no sweep: a patched copy gives -0.0956, -0.0961 and -0.0996 V at tt, ss and ff (hand runs of signoff sim on a copy with the patch applied and make layout netlists)
    * - U5 the mode's runs cost more than CI can give
      - major
      - the stage decks solve with KLU; the slow benches keep short runs
@@ -571,3 +571,64 @@ maximum step cut its points from 5,040 to 2,981 but its CPU time only from
 139 to 114 s, and it moved the own gain error at tt by 0.0006%, four times
 a tenth of its margin. The slow mode adds the bias_slow, vcmi_slow, ota_slow and noise_slow runs at three corners and the slow fault's reruns of ota_slow, about 25 CPU minutes, most of them in the ota_slow DC sweep (about 3.5 minutes a corner). The whole of
 .ci/run on a clean clone took 29 minutes 53 seconds and 158.5 CPU minutes (user 157.1, sys 1.4) on 8 cores, on commit 59ef44c.
+
+The amplifier benches' DC sweeps were the next cost. Under the kit's hsa
+mode, which signoff's start-up file sets, ngspice fails to converge each
+point of a DC sweep of the fixture from the point before and falls back to
+gmin stepping at every point (167 gmin-stepped points in 161 for ota_slow
+at tt, 126 in 121 for ota; without hsa, 9 in all), so each point costs 2 to
+3 s. A hand run of the ota_slow deck of commit da24f18 took 6 minutes 45
+seconds at tt. Two changes, with no figure moved beyond a tenth of its
+margin:
+
+- Each sweep is cut to the part of its own grid that takes the output past
+  the ends of the swing at the lowest gain met, with its ERROR lines kept:
+  ota from +-0.6 mV to +-0.2 mV in 10 uV steps (121 to 41 points), ota_slow
+  from +-40 uV to +-25 uV in 0.5 uV steps (161 to 101 points). The points
+  inside the swing are the same points, so the gain read is the same.
+- The ota fixture takes KLU, which halves the time of each gmin-stepped
+  point (35 s against 70 s for a 33-point test sweep, same gain to 1e-7 dB).
+
+The slow levels, margins, slow_headroom and slow_core_power moved to a
+bench of their own, ota_slow_levels (one operating point, 2 s), which the
+slow fault reruns in place of the whole ota_slow bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure, tt, ss, ff
+     - Before (CI run of da24f18)
+     - After (signoff sim, this change)
+     - Margin
+   * - ota
+     - dc_gain
+     - 95.16553, 95.52190, 81.26203 dB
+     - 95.16553, 95.52190, 81.26203 dB
+     - 1.26 dB (ff)
+   * - ota
+     - phase margins, beta_gbw, booster_speed
+     - as after
+     - equal in every printed digit but cm1 at ss, 88.40942 to 88.40915 deg
+     - 43 deg
+   * - ota_slow
+     - slow_dc_gain
+     - 96.32879, 96.65563, 92.83709 dB
+     - 96.32854, 96.65582, 92.83731 dB
+     - 12.8 dB (ff)
+   * - ota_slow
+     - slow loops and slow_gm_id
+     - as after
+     - equal in every printed digit
+     -
+   * - ota_slow_levels
+     - slow_headroom, slow_core_power (tt)
+     - 0.0098995 V, 13.40225 uW
+     - 0.0098995 V, 13.40225 uW
+     - 0.0099 V, 1.6 uW
+
+Hand runs of one bench at one corner, 8 runs sharing 8 cores: ota took 54,
+58 and 48 s at tt, ss and ff, and ota_slow 105, 92 and 109 s, where the
+whole run of da24f18 had given them 325, 377, 265 s and 358, 242, 448 s of
+wall time; the slow fault's three ota_slow reruns (about 14 CPU minutes)
+became three ota_slow_levels runs of 2 s.

@@ -105,6 +105,7 @@ set sources {
     threshold  "schematic, extracted ota"
     ota        "schematic, extracted ota"
     ota_slow   "schematic, extracted ota, slow mode"
+    ota_slow_levels "schematic, extracted ota, slow mode, operating point"
     noise      "schematic, extracted ota, estimate from .noise"
     noise_slow "schematic, extracted ota, slow mode, estimate from .noise"
     routed     "schematic, extracted ota, routed logic"
