@@ -395,3 +395,31 @@ Output common mode after reset off by 11 to 13 mV on the extraction
    puts the gain deck at 4.4, 5.9 and 4.8 mV and the ota bench at 2.6,
    3.1 and 3.1 mV. The gain and ota benches at tt, ss and ff on the
    extraction.
+
+Slow-mode fault voided its bench instead of failing its row
+   The planted slow-mode fault (refp left on its fast resistor path) cut
+   the slow amplifier's gain to 47 dB, so the ota_slow bench's DC sweep
+   never reached the swing and its ERROR line voided the run before
+   slow_headroom, which was already -0.096 V in the same log, was judged
+   (whole run of commit da24f18). The levels, margins, slow_headroom and
+   slow_core_power moved to the ota_slow_levels bench, one operating point
+   with no sweep, which gives -0.0956, -0.0961 and -0.0996 V on a patched
+   copy at tt, ss and ff.
+
+Amplifier DC sweeps gmin-stepped at every point
+   A hand run of the ota_slow deck took 6 minutes 45 seconds at tt under
+   signoff's start-up file and 21 seconds without it. With the kit's hsa
+   mode ngspice failed to converge each DC sweep point from the one before
+   and fell back to gmin stepping 167 times in 161 points. The sweeps were
+   cut to the part of their grid that crosses the swing, and the ota
+   fixture solves with KLU, which halves each gmin-stepped point (design
+   review, section 8).
+
+Slow NMOS booster margin at ff on the extraction
+   The slow mode's NMOS booster loop kept 44.92 deg at ff on the
+   extraction, against 45 deg, because the drawn wiring on gna and gnb
+   adds to the booster's poles while its current falls about thirty
+   times. C5 and C6 (44 fF) are switched onto gna and gnb by MSC1 and
+   MSC2 in the slow mode only: 59.1, 57.8 and 52.6 deg at tt, ss and ff
+   extracted. Their off switches and tracks cost the fast mode's boosters
+   3% of booster_speed (doc/open_rows.rst, section 6).

@@ -360,13 +360,31 @@ with more current would raise it, and both change the drawn core again.
 6 slow_boost_phase_margin at ff on the extracted amplifier
 ===========================================================
 
-In the slow mode the NMOS boosters' loop keeps 49.5 deg at ff on the
-schematic, but 44.92 deg on the extraction (50.6 and 57.7 deg at tt and
+In the slow mode the NMOS boosters' loop kept 49.5 deg at ff on the
+schematic but 44.92 deg on the extraction (50.6 and 57.7 deg at tt and
 ss), against 45 deg (ota_slow bench, ``signoff sim signoff/mdac.toml
-ota_slow --corner ff`` on commit 2e5026a). The PMOS boosters keep 63.8 deg.
-The extraction adds the same cascode-gate and inner-net wiring as in
+ota_slow --corner ff`` on commit 2e5026a). The PMOS boosters kept 63.8
+deg. The extraction adds the same cascode-gate and inner-net wiring as in
 section 5, and in the slow mode the booster's poles scale with its
-current, so the fast mode's layout fixes carry over only in part. No
-attempt has been made yet. A compensation capacitor switched onto gna and
-gnb in the slow mode alone, or a shorter drawn gate track, would raise it
-without slowing the fast mode's boosters further.
+current, so the fast mode's layout fixes carry over only in part.
+
+Attempts
+--------
+
+1. Capacitance added on gna and gnb in a hand run of the extracted ota_slow
+   deck at ff (ideal capacitors to ground): 0, 20, 40 and 60 fF gave
+   44.9, 48.5, 51.5 and 54.0 deg, and the differential loop's margin fell
+   from 87.2 to 86.8 deg.
+2. C5 and C6, 4.5 x 4.5 um MIM (44 fF), switched onto gna and gnb by MSC1
+   and MSC2 (nfet, 1 / 0.15 um, gate on slow), drawn beside C1 and C2 with
+   their tracks highest in the cascode channel: 59.1, 57.8 and 52.6 deg at
+   tt, ss and ff extracted. The row is met. In the fast mode the off
+   switch, the two tracks and the wider row add about 5 fF to gna and gnb,
+   and booster_speed falls from 1.465, 1.697 and 1.150 to 1.423, 1.654 and
+   1.118 at tt, ss and ff (section 5). Kept.
+3. The same with 0.5 um switches, whose gate and plate tracks may then run
+   lowest in the channel: 1.418, 1.648 and 1.114, since every other track
+   of the channel moves up and its drops grow longer. Not kept.
+
+All runs are ``signoff sim signoff/mdac.toml BENCH --corner C`` on the
+extracted core of this change.
