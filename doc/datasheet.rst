@@ -296,82 +296,13 @@ the slow mode has its own:
   that the start-up branch lets go of the weaker reference;
 - a diode switched in beside the amplifier's reference diode takes a third
   of ib_ota, which sets the amplifier's slow power.
+- C5 and C6, 44 fF each, are switched onto the NMOS boosters' outputs gna
+  and gnb, which holds those boosters' loop margin at ff as their current
+  falls.
 
-slow may change only while rst_n is low. The table below gives the
-amplifier's figures in both modes at tt, ss and ff, from the ota and
-ota_slow benches of the CI run of commit 59ef44c (schematic blocks,
-extracted ota). The slower-booster and slow booster-margin figures at
-ff miss their rows and are open in signoff/pending.
+slow may change only while rst_n is low.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Fast mode, tt / ss / ff
-     - Slow mode, tt / ss / ff
-   * - beta x GBW
-     - 130.9 / 102.8 / 166.4 MHz
-     - 1.11 / 0.91 / 1.51 MHz
-   * - dc gain over +-0.25 V a side
-     - 95.2 / 95.5 / 81.3 dB
-     - 96.3 / 96.7 / 92.8 dB
-   * - phase margin
-     - 83.5 / 84.4 / 81.1 deg
-     - 87.6 / 87.7 / 87.2 deg
-   * - worse booster's margin
-     - 47.6 / 48.4 / 48.1 deg
-     - 50.6 / 57.7 / 44.9 deg
-   * - slower booster over beta x GBW
-     - 1.47 / 1.70 / 1.15
-     -
-   * - smallest drain-source margin beyond 0.1 V, levels in their windows
-     -
-     - 0.0099 / 0.0086 / 0.0099 V
-   * - input pair gm/Id
-     -
-     - 26.4 /V at tt
-   * - power, bias cell, amplifier and CMFB
-     -
-     - 13.4 uW at tt
-   * - input-referred noise at 85 C
-     - 167 / 157 / 181 uV rms
-     - 156 / 147 / 167 uV rms
-
-The bias cell's slow mode is given in the table below, from the bias_slow
-bench of the same run (schematic); ib_ota and vcmi are the bench's
-printed values, the rest its rows.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - reference current ib_ota
-     - 65.5 nA
-     - 51.7 nA
-     - 88.1 nA
-   * - ib_ota over the resistor branch
-     - 1.017
-     - 1.009
-     - 1.026
-   * - start-up sink over pull-up
-     - 28.6
-     - 37.5
-     - 21.7
-   * - start-up, worse of step and ramp
-     - 16.1 us
-     - 24.2 us
-     - 10.3 us
-   * - vcmi
-     - 0.642 V
-     - 0.667 V
-     - 0.619 V
-   * - vcmi buffer phase margin
-     - 90.4 deg
-     - 90.4 deg
-     - 90.4 deg
+.. include:: datasheet_modes.rst
 
 8 Model
 =======
