@@ -111,52 +111,11 @@ meas tran t_ib_ramp when e_ib_ramp=0.05 fall=last
 meas tran t_vc_step when e_vc_step=0.05 fall=last
 meas tran t_vc_ramp when e_vc_ramp=0.05 fall=last
 
-* from the supply reaching its value; already settled counts as zero
-let t_step = (t_ib_step + t_vc_step + abs(t_ib_step - t_vc_step)) / 2 - 100n
-let t_ramp = (t_ib_ramp + t_vc_ramp + abs(t_ib_ramp - t_vc_ramp)) / 2 - 5u
-let step_us = (t_step + abs(t_step)) / 2 * 1e6
-let ramp_us = (t_ramp + abs(t_ramp)) / 2 * 1e6
-let startup_us = (step_us + ramp_us + abs(step_us - ramp_us)) / 2
-print step_us ramp_us startup_us
-
-* ------------------------------------------------------------------------
-* Start-up sink against the pull-up
-* ------------------------------------------------------------------------
-
-let pullup_step_na = 1e9 * abs(ipu_step_end)
-let pullup_ramp_na = 1e9 * abs(ipu_ramp_end)
+* the operating point's sink current, beside the transient's vectors
 let sink_na = dc1.sink_na
-let ratio_step = sink_na / pullup_step_na
-let ratio_ramp = sink_na / pullup_ramp_na
-let sink_ratio = (ratio_step + ratio_ramp - abs(ratio_step - ratio_ramp)) / 2
 let st_step_mv = 1000 * st_step_end
 let st_ramp_mv = 1000 * st_ramp_end
-print sink_na pullup_step_na pullup_ramp_na sink_ratio st_step_mv st_ramp_mv
-
-* ------------------------------------------------------------------------
-* Reference current and its resistor branch
-* ------------------------------------------------------------------------
-
-* design value of the slow reference at tt, n Vt ln(4) / R
-let design_na = 65
-let ib_step_na = 1e9 * ib_step_end
-let ib_ramp_na = 1e9 * ib_ramp_end
-let dev_step = 100 * (ib_step_na / design_na - 1)
-let dev_ramp = 100 * (ib_ramp_na / design_na - 1)
-let bias_current_pct = dev_ramp
-if abs(dev_step) > abs(dev_ramp)
-  let bias_current_pct = dev_step
-end
-
-let ir_step_na = 1e9 * abs(ir_step_end)
-let ir_ramp_na = 1e9 * abs(ir_ramp_end)
-let branch_step = ib_step_na / ir_step_na
-let branch_ramp = ib_ramp_na / ir_ramp_na
-let bias_ratio = branch_ramp
-if abs(ln(branch_step)) > abs(ln(branch_ramp))
-  let bias_ratio = branch_step
-end
-print ib_step_na ib_ramp_na ir_step_na ir_ramp_na bias_current_pct bias_ratio
+print st_step_mv st_ramp_mv
 
 * ------------------------------------------------------------------------
 * vcmi, its replica's tail level and the cell's supply
@@ -178,4 +137,11 @@ meas tran t_chg when e_chg=5m fall=last
 let mode_change_us = (t_chg - 20u) * 1e6
 print mode_change_us
 .endc
+
+* ------------------------------------------------------------------------
+* Start-up, sink ratio and reference current, worse of step and ramp
+* ------------------------------------------------------------------------
+
+.include bias_slow_judge.sp
+
 .end
