@@ -92,6 +92,7 @@ test: netlists logic flow layout
 	tclsh tests/ota_tests.tcl
 	tclsh tests/slow_headroom_tests.tcl
 	tclsh tests/bias_slow_tests.tcl
+	tclsh tests/slow_loops_tests.tcl
 	@status=0; jobs=""; \
 	for config in $(CONFIGS); do \
 	    log=build/$$(basename $$config .toml).signoff.log; \

@@ -94,6 +94,7 @@ let tcm_ph = 180 / pi * cph(tcm)
 meas ac cm_ugf_hz when tcm_db = 0
 meas ac tcm_ph_ugf find tcm_ph at = cm_ugf_hz
 let cm_pm = 180 + tcm_ph_ugf
+print cm_pm
 set cm_pm_value = $&cm_pm
 
 alter vacc acmag = 0
@@ -105,12 +106,8 @@ let tcm1_ph = 180 / pi * cph(tcm1)
 meas ac cm1_ugf_hz when tcm1_db = 0
 meas ac tcm1_ph_ugf find tcm1_ph at = cm1_ugf_hz
 let cm1_pm = 180 + tcm1_ph_ugf
-
-let slow_cm_phase_margin_deg = cm1_pm
-if $cm_pm_value < cm1_pm
-  let slow_cm_phase_margin_deg = $cm_pm_value
-end
-print cm1_pm slow_cm_phase_margin_deg
+print cm1_pm
+set cm1_pm_value = $&cm1_pm
 
 * ------------------------------------------------------------------------
 * Booster loops
@@ -136,11 +133,9 @@ let boost_n_pm = 180 + tn_ph_ugf
 let boost_p_pm = 180 + tp_ph_ugf
 let boost_n_ugf_khz = boost_n_ugf_hz / 1e3
 let boost_p_ugf_khz = boost_p_ugf_hz / 1e3
-let slow_boost_phase_margin_deg = boost_n_pm
-if boost_p_pm < boost_n_pm
-  let slow_boost_phase_margin_deg = boost_p_pm
-end
-print boost_n_ugf_khz boost_p_ugf_khz boost_n_pm boost_p_pm slow_boost_phase_margin_deg
+print boost_n_ugf_khz boost_p_ugf_khz boost_n_pm boost_p_pm
+set boost_n_value = $&boost_n_pm
+set boost_p_value = $&boost_p_pm
 
 * ------------------------------------------------------------------------
 * Input pair gm/Id
@@ -161,5 +156,11 @@ let id_pair = id_pair_ratio * $ib_ota_value * 1e-9
 let slow_gm_id = gm_pair / id_pair
 print gm_pair id_pair slow_gm_id
 .endc
+
+* ------------------------------------------------------------------------
+* Worse of the common-mode loops and of the booster loops
+* ------------------------------------------------------------------------
+
+.include slow_loops_judge.sp
 
 .end
