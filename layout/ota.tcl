@@ -20,9 +20,9 @@ set devices {
     DT     n      2.925   1     4      vss        vss          vss
     M1     nl     9       0.25  8      inp        xa           tail
     M2     nl     9       0.25  8      inn        xb           tail
-    MC1    nl     16      0.3   4      gna        outn         xa
-    MC2    nl     16      0.3   4      gnb        outp         xb
-    DC     nl     16      0.3   2      vss        vss          vss
+    MC1    nl     20      0.3   4      gna        outn         xa
+    MC2    nl     20      0.3   4      gnb        outp         xb
+    DC     nl     20      0.3   2      vss        vss          vss
     MC3    pl     12.5    0.35  8      gpa        outn         ya
     MC4    pl     12.5    0.35  8      gpb        outp         yb
     DM     pl     12.5    0.35  2      vdd        vdd          vdd
@@ -60,8 +60,8 @@ set devices {
     MNA5   n      2.6     2     1      vnl        bnaf2        vss
     MNA6   n      10      0.5   1      vcnb       bnad         bnaf1
     MNA7   n      10      0.5   1      vcnb       gna          bnaf2
-    MNA8   pl     6       1.5   1      bnad       bnad         vdd
-    MNA9   pl     6       1.5   1      bnad       gna          vdd
+    MNA8   pl     12      1.5   1      bnad       bnad         vdd
+    MNA9   pl     12      1.5   1      bnad       gna          vdd
     MNB1   pl     12      1     1      vpbb       bnbt         vdd
     MNB2   pl     10      0.5   1      refn       bnbf1        bnbt
     MNB3   pl     10      0.5   1      xb         bnbf2        bnbt
@@ -69,8 +69,8 @@ set devices {
     MNB5   n      2.6     2     1      vnl        bnbf2        vss
     MNB6   n      10      0.5   1      vcnb       bnbd         bnbf1
     MNB7   n      10      0.5   1      vcnb       gnb          bnbf2
-    MNB8   pl     6       1.5   1      bnbd       bnbd         vdd
-    MNB9   pl     6       1.5   1      bnbd       gnb          vdd
+    MNB8   pl     12      1.5   1      bnbd       bnbd         vdd
+    MNB9   pl     12      1.5   1      bnbd       gnb          vdd
     MPA1   n      6       1     1      ibias      bpat         vss
     MPA2   n      12      0.5   1      refp       bpaf1        bpat
     MPA3   n      12      0.5   1      ya         bpaf2        bpat
@@ -130,8 +130,6 @@ set fingers {
 set passives {
     CL1    cap    28      28    outp    vss
     CL2    cap    28      28    outn    vss
-    C1     cap    4       4     gna     vss
-    C2     cap    4       4     gnb     vss
     C5     cap    4.5     4.5   gnas    vss
     C6     cap    4.5     4.5   gnbs    vss
     C3     cap    7.5     7.5   gpa     vss
@@ -171,8 +169,8 @@ set rows {
         {vss ibias rz cmbias tail xa xb inp inn}
     cross {MB18 M2 M1 M1 M2 M2 M1 M1 M2 MB21}
         {vss ibias vnl vpl tail xa xb inp inn}
-    cascode_n {MNA1 MNA2 MNA3 MNA8 MNA9 MNA4 MNA6 MNA5 MNA7 C5 MSC1 C1 DC MC1
-               MC2 MC2 MC1 MC1 MC2 MC2 MC1 DC C2 MSC2 C6 MNB7 MNB5 MNB6 MNB4 MNB9
+    cascode_n {MNA1 MNA2 MNA3 MNA8 MNA9 MNA4 MNA6 MNA5 MNA7 C5 MSC1 DC MC1
+               MC2 MC2 MC1 MC1 MC2 MC2 MC1 DC MSC2 C6 MNB7 MNB5 MNB6 MNB4 MNB9
                MNB8 MNB3 MNB2 MNB1}
         {vss vdd bnat/bnbt bnaf1/bnbf1 bnaf2/bnbf2 bnad/bnbd vpbb refn vnl
          vcnb xa xb outn outp gna gnb gnas/gnbs slow}
