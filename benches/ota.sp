@@ -116,12 +116,12 @@ end
 * DC gain over the swing
 * ------------------------------------------------------------------------
 
-* The sweep spans over twice the input that takes the output to the ends of
-* the swing at the lowest gain met; every point costs a gmin-stepped
-* operating point under the kit's hsa mode, and the ERROR lines below fail a
-* run whose sweep stops short of the swing. Its grid is the one of the
-* +-0.6 mV sweep that it replaced, so the gain read is the same.
-dc vofs -0.2m 0.2m 10u
+* A 1 uV step keeps each slope within the swing: at 95 dB a 10 uV step moved
+* the output 0.5 V and read the gain between points outside it. The sweep
+* spans about twice the input that takes the output to the ends of the swing
+* at the lowest gain met, and the ERROR lines below fail a run whose sweep
+* stops short of the swing.
+dc vofs -60u 60u 1u
 let vod = v(outp) - v(outn)
 let gain = abs(deriv(vod))
 let n = length(vod)

@@ -121,17 +121,17 @@ set fingers {
 }
 
 # C5 and C6 join gna and gnb through MSC1 and MSC2 in the slow mode only:
-# 40 fF more on each booster output keeps the NMOS boosters' loop margin at
-# ff there. In the fast mode the off switch, its tracks and the wider row
-# add about 5 fF to gna and gnb, 3% of the boosters' speed; the switch's
-# gate and plate tracks run lowest instead cost 0.3% more (longer drops).
+# 88 fF more on each booster output keeps the NMOS boosters' loop margin at
+# ff there. They sit at the ends of the cascode row, so that the booster
+# blocks keep their place beside the cascodes and gna and gnb stay short;
+# the switched plates' own tracks carry the length instead.
 # Capacitors give the top plate first, resistors the end at the top.
 #   name   kind   w       l     top     bottom
 set passives {
     CL1    cap    28      28    outp    vss
     CL2    cap    28      28    outn    vss
-    C5     cap    4.5     4.5   gnas    vss
-    C6     cap    4.5     4.5   gnbs    vss
+    C5     cap    6.5     6.5   gnas    vss
+    C6     cap    6.5     6.5   gnbs    vss
     C3     cap    7.5     7.5   gpa     vss
     C4     cap    7.5     7.5   gpb     vss
     R1     res    0.35    28.5  refp    rp
@@ -169,9 +169,9 @@ set rows {
         {vss ibias rz cmbias tail xa xb inp inn}
     cross {MB18 M2 M1 M1 M2 M2 M1 M1 M2 MB21}
         {vss ibias vnl vpl tail xa xb inp inn}
-    cascode_n {MNA1 MNA2 MNA3 MNA8 MNA9 MNA4 MNA6 MNA5 MNA7 C5 MSC1 DC MC1
-               MC2 MC2 MC1 MC1 MC2 MC2 MC1 DC MSC2 C6 MNB7 MNB5 MNB6 MNB4 MNB9
-               MNB8 MNB3 MNB2 MNB1}
+    cascode_n {C5 MNA1 MNA2 MNA3 MNA8 MNA9 MNA4 MNA6 MNA5 MNA7 MSC1 DC MC1
+               MC2 MC2 MC1 MC1 MC2 MC2 MC1 DC MSC2 MNB7 MNB5 MNB6 MNB4 MNB9
+               MNB8 MNB3 MNB2 MNB1 C6}
         {vss vdd bnat/bnbt bnaf1/bnbf1 bnaf2/bnbf2 bnad/bnbd vpbb refn vnl
          vcnb xa xb outn outp gna gnb gnas/gnbs slow}
     cascode_p {C3 MPA1 MPA2 MPA3 MPA8 MPA9 MPA6 MPA7 MPA4 MPA5 DM MC3 MC4 MC4
