@@ -586,6 +586,10 @@ margin:
   ota from +-0.6 mV to +-0.2 mV in 10 uV steps (121 to 41 points), ota_slow
   from +-40 uV to +-25 uV in 0.5 uV steps (161 to 101 points). The points
   inside the swing are the same points, so the gain read is the same.
+  The ota bench's 10 uV grid was later found to overstate the gain (doc/
+  failures.rst, "DC gain read between points outside the swing"), and it
+  now sweeps +-60 uV in 1 uV steps (121 points), which moves dc_gain as a
+  correction, not as a saving.
 - The ota fixture takes KLU, which halves the time of each gmin-stepped
   point (35 s against 70 s for a 33-point test sweep, same gain to 1e-7 dB).
 

@@ -423,3 +423,30 @@ Slow NMOS booster margin at ff on the extraction
    MSC2 in the slow mode only: 59.1, 57.8 and 52.6 deg at tt, ss and ff
    extracted. Their off switches and tracks cost the fast mode's boosters
    3% of booster_speed (doc/open_rows.rst, section 6).
+
+DC gain read between points outside the swing
+   The ota bench swept its input in 10 uV steps. At 95 dB one step moves
+   the output by about 0.5 V, so the slope at the last point inside the
+   swing was taken across points beyond it, and the minimum over the swing
+   was overstated: 81.26 dB at ff on the bench against 79.27 dB in a hand
+   run of the same deck in 1 uV steps, and 78.19 against 77.66 dB at the
+   fast_hot_low crossing. The sweep runs in 1 uV steps over +-60 uV.
+
+NMOS boosters out of gain at 1.71 V
+   At ff, 1.71 V, 85 C the NMOS boosters' mirror output (MNA9, MNB9) kept
+   only 138 mV above its saturation voltage, the boosters' gain fell to
+   39 dB, and the NMOS cascode on the low output sat at the edge of
+   saturation, so the DC gain fell to 78 dB at the ends of the swing.
+   Raising refp or vcpb for the PMOS side drove the PMOS booster's output
+   into its ceiling or MPA5 into triode and lost gain. The mirrors went
+   from 6 to 12 um and MC1, MC2 from 64 to 80 um, and C1, C2 were removed,
+   so the larger cascode gates alone set the boosters' speed (hand runs
+   and ota bench at the crossing and at tt, ss and ff, extracted).
+
+Equal CMFB capacitors slowed the stage at ss
+   C1 made equal to C2 (6.9 x 6.9 um) brought every crossing's output
+   common mode within 10 mV, but this stage's own gain error at ss went to
+   -0.127% and at slow_passives_low to -0.141%, since the settling tail at
+   the slow corners grew. CMFB switches four times wider on top of it left
+   -0.047% at ss. Neither was kept (gain bench, extracted, hand runs of
+   signoff sim).

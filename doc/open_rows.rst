@@ -221,8 +221,8 @@ Flat bottom-plate switches
     at ss from 0.99 to 0.68 ns and the copy's from 0.47 to 0.38 ns, with
     the worst device at 1.79 V at ss and 1.934 V at ff.
 
-2 dc_gain at the fast_hot_low crossing
-======================================
+2 dc_gain at the fast_hot_low crossing (met)
+============================================
 
 Limit: open-loop DC gain of at least 80 dB over outputs of -0.25 to +0.25 V
 a side. The crossing is ff devices, 1.71 V, 85 C, resistors and capacitors
@@ -258,16 +258,43 @@ one change to its reference resistors.
 The row needs more loop gain at the ends of the swing: boosters with
 cascoded loads, or longer cascodes, which is a redraw of the amplifier.
 
-3 Nominal gain error at the crossings
-=====================================
+After the redraw for both modes the crossing still gave 78.19 dB
+(``make crossings`` on commit 6a510e0). At its ends of the swing the PMOS
+cascode on the high output had -90 mV of drain-source margin, since the
+whole 180 mV of the lower supply comes out of the PMOS half, and the NMOS
+boosters' mirror output kept only 138 mV, so those boosters' gain fell to
+39 dB. Hand runs of the crossing's extracted deck with device sizes edited
+in the netlist gave the figures below (1 uV sweep, gain at exactly 0.5 V a
+side).
+
+4. refp 53 or 100 mV higher: 76.7 and 73.4 dB, since the PMOS booster's
+   output then reaches its ceiling near vcpb + |Vth|. Not kept.
+5. refn 30 mV lower: 79.1 dB, with the input pair's margin at 38 mV. Not
+   kept.
+6. MB5 widened so that vcpb rises: 76.7 dB, with MPA5 in triode. Not kept.
+7. NMOS boosters' mirrors MNA8, MNA9, MNB8 and MNB9 from 6 to 12 um and
+   MC1, MC2 from 64 to 80 um, drawn, with C1 and C2 removed so that the
+   boosters keep their speed: 83.02 dB on the 10 uV bench grid, 80.77 dB
+   on a 1 uV grid, and 88.5 dB at ff. Kept.
+8. On top of attempt 7, MC3 and MC4 from 100 to 128 um with C3 and C4 at
+   6 um: 83.33 dB, but the PMOS booster's margin at ff fell to 44.94 deg.
+   Not kept.
+
+The bench now sweeps in 1 uV steps (doc/failures.rst, "DC gain read
+between points outside the swing"); ``make crossings`` on commit 770fa51
+gives 80.8 dB at fast_hot_low and 89.8 to 96.0 dB at the other crossings.
+
+
+3 Nominal gain error at the crossings (met)
+===========================================
 
 The crossing configuration also checks the four-conversion gain bench's
-nominal gain error against 0.1%. It exceeds that at three crossings, worst
--0.218% at fast_cold. The parts and attempts are those of section 1: most of
-it is the next stage's top-plate kick on the outputs.
+nominal gain error against 0.1%. Before the redraw it missed at slow_hot
+(-0.124%). ``make crossings`` on commit 770fa51 gives -0.009% to +0.040%
+over the five crossings, since the redrawn amplifier settles faster.
 
-4 Output common mode at the slow_hot crossing
-=============================================
+4 Output common mode at the slow_hot and fast_passives_high crossings
+=====================================================================
 
 Limit: the project's 10 mV for the output common mode in the four
 conversions after reset, applied at the crossings by ``make crossings``.
@@ -311,6 +338,49 @@ A replica that also copies the reference resistors, or switches of the
 CMFB with less charge on the control node, would narrow the spread; both
 change the drawn core and were not tried here.
 
+``make crossings`` on commit 770fa51, with the redrawn amplifier and the
+replica at 5.57 um, gives 16.4 mV at slow_hot and 10.7 mV at
+fast_passives_high, and 2.8 to 6.2 mV at the other three. Node readings of
+hand runs of the crossing's gain deck (extracted) show where it comes from.
+
+- Start-up. The bench's operating point leaves the summing nodes at
+  0.113 V, and the first phase 1 pulls vcmi from 0.945 to 0.738 V, from
+  which it recovers on its 5.4 pF in about 150 ns. Reset is released at
+  100 ns, when vcmi is still 3.5 mV (tt), 10 mV (fast_passives_high) and
+  16.5 mV (slow_hot) from its final value, so the CMFB is reset with the
+  inputs low. The control node's own capacitance to ground then makes a
+  move of cmc after reset move C2's charge by 1.2 to 1.5 times as much,
+  and the CMFB closes only a fifth of the error each period: at slow_hot
+  the conversions give -11.3, -16.4, -15.2 and -12.8 mV. With reset
+  released at 400 ns they give 8.0, 6.5, 5.4 and 4.5 mV, and with the
+  summing nodes started at vcmi 6.1 to 2.6 mV.
+- The replica's static error, read in the ota bench's operating point with
+  the CMFB's converged relation: 2.6, 3.1 and 3.1 mV at tt, ss and ff,
+  1.9 to 4.8 mV at the crossings and 6.8 mV at slow_passives_low with
+  85 C, which voids the noise bench there. Its terms are the loads' Vds
+  (ya - rc is -13 to -26 mV, because MB14 and MB7 differ in width and in
+  Vds), the tail's Vds against MB15's, and MB12's half unit of current
+  into the core tail, which has no copy in the replica; the MB16B trim
+  takes -4.4 to -8.7 mV off them, and so cancels the start-up error at
+  tt, ss and ff.
+- The CMFB switches' charge on the control node, about -2 mV.
+
+4. C1 made equal to C2 (6.9 x 6.9 um): every crossing within 10 mV (worst
+   8.2 mV at slow_hot), but this stage's own gain error at ss -0.127% and
+   at slow_passives_low -0.141%. Not kept.
+5. Attempt 4 with CMFB switches four times wider: slow_hot 9.2 mV, own
+   gain error at ss -0.047%. Not kept.
+6. MB16B at 5.44 um, in the extracted netlist: the replica's static error
+   falls to -0.4 to 1.9 mV at the crossings and 3.3 mV at the noise
+   bench's condition, and with reset released at 400 ns the gain bench
+   gives 2.0 to 6.2 mV everywhere; with the bench's reset at 100 ns it
+   gives 10.95 mV at ss and 21.7 mV at slow_hot. Not kept.
+
+The fix needs the bench and the stage to start from a settled bias before
+the CMFB's reset ends (a later release of rst_n, which doubles the gain
+bench's time, or a start with the summing nodes at vcmi), together with
+the trim of attempt 6.
+
 5 booster_speed on the extracted amplifier
 ==========================================
 
@@ -353,12 +423,27 @@ are extracted runs of the same bench after each change of the drawing.
    units: margin 52.7 deg at ss and 48.0 deg at ff extracted; the speed
    figures are those above.
 
-What is left is the cascode gate wiring itself. Shorter cascode rows
-(two rows of half the length for each cascode) or a booster output stage
-with more current would raise it, and both change the drawn core again.
+6. The slow mode's switched capacitors C5 and C6 (section 6) drawn beside
+   C1 and C2: 1.423, 1.654 and 1.118 at tt, ss and ff. Kept for the slow
+   mode's margin.
+7. NMOS boosters' mirrors from 6 to 12 um, MC1 and MC2 from 64 to 80 um,
+   C1 and C2 removed (section 2, attempt 7): 1.502, 1.699 and 1.139.
+   Kept.
+8. C5 and C6 of 88 fF moved to the ends of the cascode row, so that the
+   booster blocks keep their place beside the cascodes: 1.515, 1.699 and
+   1.149 at tt, ss and ff (``signoff sim`` of the ota bench on commit
+   770fa51, extracted). The row is met at tt and ss. Kept.
 
-6 slow_boost_phase_margin at ff on the extracted amplifier
-===========================================================
+At ff the N booster is still the slower, 1.15 times the loop, and the
+crossings give 1.14 (fast_hot_low), 1.30 (fast_cold) and 1.47
+(slow_passives_low). What is left is the cascode gate wiring itself.
+Shorter cascode rows (two rows of half the length for each cascode) or a
+booster output stage with more current would raise it, and both change the
+drawn core again. The NMOS boosters' margin (48.1 deg at ff) leaves little
+room for a faster booster without a faster core second pole.
+
+6 slow_boost_phase_margin at ff on the extracted amplifier (met)
+=================================================================
 
 In the slow mode the NMOS boosters' loop kept 49.5 deg at ff on the
 schematic but 44.92 deg on the extraction (50.6 and 57.7 deg at tt and
@@ -386,5 +471,12 @@ Attempts
    lowest in the channel: 1.418, 1.648 and 1.114, since every other track
    of the channel moves up and its drops grow longer. Not kept.
 
+4. After C1 and C2 were removed for the DC gain (section 2, attempt 7),
+   the NMOS booster's slow margin at ff fell to 46.6 deg. A hand run with
+   40 fF more on gna and gnb gave 50.7 deg, so C5 and C6 went to 6.5 x
+   6.5 um (88 fF) and to the ends of the cascode row (section 5, attempt
+   8): 57.3, 57.8 and 51.4 deg at tt, ss and ff, and 51.4 to 58.5 deg at
+   the crossings (``make crossings`` on commit 770fa51). Kept.
+
 All runs are ``signoff sim signoff/mdac.toml BENCH --corner C`` on the
-extracted core of this change.
+extracted core of each change.
