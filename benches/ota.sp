@@ -9,14 +9,6 @@ gain-boosted ota, dc gain and loop margins
 * Parameters
 * --------------------------------------------------------------------------
 
-.param vcm = 0.9
-.param vslow = 0
-
-* Gate capacitance copied onto the broken loops: cgg of M1 and of MT3 in
-* the tt schematic operating point. A layout run keeps these values.
-.param cgate_in  = 89f
-.param cgate_cmc = 200f
-
 * Headroom margins: vdsat of the device in the ss schematic run plus 50 mV.
 * ss has the least headroom, and tt and ff keep over 50 mV above their own
 * vdsat with these values.
@@ -35,7 +27,7 @@ gain-boosted ota, dc gain and loop margins
 .csparam m_load = {m_load} m_bn_sink = {m_bn_sink} m_bn_top = {m_bn_top} m_bn_bot = {m_bn_bot}
 .csparam m_bp_src = {m_bp_src} m_bp_top = {m_bp_top} m_bp_bot = {m_bp_bot}
 
-.include ota_fixture.sp
+.include ota_fast_fixture.sp
 
 .control
 set filetype=ascii
@@ -146,30 +138,15 @@ if vod_hi < 0.5
 end
 print dc_gain_db vod_lo vod_hi
 
+.endc
+
 * ------------------------------------------------------------------------
 * Differential loop
 * ------------------------------------------------------------------------
 
-ac dec 20 1e4 1e10
-let tdiff = -(v(snp) - v(snn)) / (v(gp) - v(gn))
-let tdiff_db = db(tdiff)
-let tdiff_ph = 180 / pi * cph(tdiff)
-wrdata loop_gain.txt tdiff_db tdiff_ph
-meas ac loop_ugf_hz when tdiff_db = 0
-meas ac tdiff_ph_ugf find tdiff_ph at = loop_ugf_hz
-let phase_margin_deg = 180 + tdiff_ph_ugf
-let aol = (v(outp) - v(outn)) / (v(gp) - v(gn))
-let aol_db = db(aol)
-let aol_ph = 180 / pi * cph(aol)
-meas ac gbw_hz when aol_db = 0
-meas ac p2_hz when aol_ph = -135 fall = last
-let gbw_mhz = gbw_hz / 1e6
-let beta_gbw_mhz = loop_ugf_hz / 1e6
-let p2_mhz = p2_hz / 1e6
-print phase_margin_deg gbw_mhz beta_gbw_mhz p2_mhz
-set loop_mhz = $&beta_gbw_mhz
-set p2_value = $&p2_mhz
+.include ota_diff_loop.sp
 
+.control
 * ------------------------------------------------------------------------
 * Common-mode loop, amplify phase
 * ------------------------------------------------------------------------

@@ -296,7 +296,7 @@ the slow mode has its own:
   that the start-up branch lets go of the weaker reference;
 - a diode switched in beside the amplifier's reference diode takes a third
   of ib_ota, which sets the amplifier's slow power.
-- C5 and C6, 44 fF each, are switched onto the NMOS boosters' outputs gna
+- C5 and C6, 88 fF each, are switched onto the NMOS boosters' outputs gna
   and gnb, which holds those boosters' loop margin at ff as their current
   falls.
 

@@ -590,6 +590,12 @@ margin:
   failures.rst, "DC gain read between points outside the swing"), and it
   now sweeps +-60 uV in 1 uV steps (121 points), which moves dc_gain as a
   correction, not as a saving.
+- signoff/ota.toml, whose one locked row is the drawn amplifier's phase
+  margin, runs the ota_loop deck (operating point, its common-mode check and
+  the differential loop) in place of the whole ota bench, which the stage's
+  configuration runs on the same extraction. Its spec check fell from
+  270 s to 11 s with the same figures (83.18, 84.31 and 80.54 deg at tt, ss
+  and ff).
 - The ota fixture takes KLU, which halves the time of each gmin-stepped
   point (35 s against 70 s for a 33-point test sweep, same gain to 1e-7 dB).
 
