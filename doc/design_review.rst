@@ -353,7 +353,7 @@ The fourth review read the plan for the 100 kS/s mode's bias and the
 amplifier redrawn for both modes, against the netlists, the benches and the
 landed runs. Its findings and the runs that cover them are below. Figures
 named "whole run" come from the ``signoff run`` of both configurations in the CI run (.ci/run on a clean clone) of
-commit 59ef44c, with the amplifier extracted from its redrawn layout; the
+commit ee13d3f, with the amplifier extracted from its redrawn layout; the
 others name their own run.
 
 .. list-table::
@@ -374,7 +374,7 @@ others name their own run.
        on, while switches open the paths through R1 and R2. The two
        threshold voltages move together, so the level holds over process
        and temperature
-     - ota_slow bench at tt, ss and ff (whole run), refn - tail and
+     - ota_slow_levels bench at tt, ss and ff (whole run), refn - tail and
        vdd - refp printed against their windows (0.1 to 0.4 V and 0.1 to
        0.45 V): refn - tail 0.200, 0.169 and 0.237 V, vdd - refp 0.293, 0.287 and 0.294 V at tt, ss and ff
    * - U2 the start-up pull-up outweighs the slow reference, so the bias
@@ -401,8 +401,8 @@ others name their own run.
        and booster source and sink at 0.1 V or more, the levels in their
        windows and the output common mode within 10 mV; the mode's planted
        fault leaves refp on its fast path
-     - ota_slow_levels bench: slow_headroom 0.0099, 0.0086 and 0.0099 V at tt, ss and ff (whole
-       run); fault_slow_refp_fast_path was not caught in that run, because its patch changed only the schematic while the benches simulate the extracted core; the patch now changes the drawn core too (commit 052bbe8), but the whole run of da24f18 still left it uncaught, since the faulted amplifier's DC sweep never reached the swing and its ERROR voided the ota_slow run before slow_headroom was judged. slow_headroom is now judged in the ota_slow_levels bench, one operating point with no sweep: a patched copy gives -0.0956, -0.0961 and -0.0996 V at tt, ss and ff (hand runs of signoff sim on a copy with the patch applied and make layout netlists)
+     - ota_slow_levels bench: slow_headroom 0.0099, 0.0083 and 0.0099 V at tt, ss and ff (whole
+       run); fault_slow_refp_fast_path is caught by slow_headroom in the whole run. In the run of 59ef44c it was not caught, because its patch changed only the schematic while the benches simulate the extracted core; the patch now changes the drawn core too (commit 052bbe8), but the whole run of da24f18 still left it uncaught, since the faulted amplifier's DC sweep never reached the swing and its ERROR voided the ota_slow run before slow_headroom was judged. slow_headroom is now judged in the ota_slow_levels bench, one operating point with no sweep: a patched copy gives -0.0956, -0.0961 and -0.0996 V at tt, ss and ff (hand runs of signoff sim on a copy with the patch applied and make layout netlists)
    * - U5 the mode's runs cost more than CI can give
      - major
      - the stage decks solve with KLU; the slow benches keep short runs
@@ -412,11 +412,11 @@ others name their own run.
    * - U6 this stage's settling at ss is the last gain error
      - major
      - core current 1.5 times with the overdrive kept (input pair 72 um,
-       NMOS cascodes 64 um, PMOS cascodes 100 um at L = 0.35 um, loads
+       NMOS cascodes 80 um, PMOS cascodes 100 um at L = 0.35 um, loads
        240 um), load capacitors 28 x 28 um, faster boosters with smaller
        compensation
      - rows beta_gbw, booster_speed and own_gain_error (whole run):
-       beta x GBW 130.9, 102.8 and 166.4 MHz; own gain error -0.0078, -0.0106 and -0.0104%; booster_speed 1.47, 1.70 and 1.15, open in signoff/pending (doc/open_rows.rst, section 5); gain_mismatch -0.056% to +0.052% at tt
+       beta x GBW 130.5, 102.5 and 165.0 MHz; own gain error -0.0076, -0.0107 and -0.0080%; booster_speed 1.52, 1.70 and 1.15, open at ff in signoff/pending (doc/open_rows.rst, section 5); gain_mismatch -0.055% to +0.055% at tt; dc_gain 94.5, 94.8 and 83.0 dB, and 80.8 dB at fast_hot_low after the NMOS boosters' mirrors and cascodes were widened (doc/crossings.rst); slow_boost_phase_margin 57.3, 57.8 and 51.4 deg with C5 and C6 switched onto gna and gnb in the slow mode
    * - U7 the table calls the switch bench a drawn-amplifier run, and
        the residue plot hides the error
      - minor
@@ -442,7 +442,7 @@ Lesser findings of the fourth review are listed below.
      - ota_slow prints both common-mode loops, and vcmi_slow is a bench of
        its own with weak-inversion windows
      - rows slow_cm_phase_margin and slow_vcmi_phase_margin (whole run):
-       86.9, 87.2 and 86.5 deg; 90.4, 90.4 and 90.4 deg at tt, ss and ff
+       86.7, 87.1 and 86.3 deg; 90.4, 90.4 and 90.4 deg at tt, ss and ff
    * - the ota bench's gate loads were strong-inversion values
      - minor
      - the fast bench's copies of the input and cmc gate capacitance are
@@ -642,3 +642,41 @@ Hand runs of one bench at one corner, 8 runs sharing 8 cores: ota took 54,
 whole run of da24f18 had given them 325, 377, 265 s and 358, 242, 448 s of
 wall time; the slow fault's three ota_slow reruns (about 14 CPU minutes)
 became three ota_slow_levels runs of 2 s.
+
+The whole of .ci/run on a clean clone with an empty HOME, on 8 cores, cost
+what the table below gives (user plus sys of ``time bash .ci/run``). The
+runs of 052bbe8 and da24f18 shared the machine with other jobs or came
+before the DC sweeps were cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - CPU minutes
+     - What changed
+   * - 59ef44c
+     - 29 min 53 s
+     - 158.5
+     - KLU in the stage decks
+   * - 052bbe8
+     - 42 min 25 s
+     - 247.7
+     - slow fault on the drawn core; other jobs on the machine
+   * - da24f18
+     - 38 min 44 s
+     - 223.4
+     - same benches, idle machine
+   * - 5d8e6c9
+     - 30 min 26 s
+     - 193.1
+     - DC sweeps cut, KLU in the ota fixture, the slow fault on
+       ota_slow_levels; the ota sweep back to 121 points in 1 uV steps
+   * - ee13d3f
+     - 27 min 8 s
+     - 167.4
+     - signoff/ota.toml on the ota_loop deck
+
+In the run of ee13d3f the gain bench's 33 runs take the largest share, then
+the three stage runs, the ota bench, threshold, phases and the comparator's
+30 samples; every slow-mode bench but ota_slow takes under a minute.
