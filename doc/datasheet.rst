@@ -109,7 +109,11 @@ are per side unless stated.
    * - vinp, vinn
      - input
      - 0.9 V common mode, 1 Vpp differential
-     - driven through 100 ohm per side
+     - driven through 100 ohm per side. The residue error is specified for
+       an input held during phase 1, as from a front-end sample-and-hold,
+       or moving slowly. The input switches are plain CMOS, whose
+       resistance follows the input, so at ss a full-scale input moving at
+       the slope of a 10 MHz sine fails the 0.2% limit
    * - voutp, voutn
      - output
      - 0.9 V common mode, +-0.25 V each
@@ -211,7 +215,10 @@ either result can occur. The 1.5-bit redundancy corrects both, because
 only an input within a few millivolts of a threshold decides that late.
 While rst_n is low the register is held clear, dz is selected in phase 2
 and the CMFB is reset. rst_n must stay low for at least one period after
-the supply and bias settle.
+the supply and bias settle. The output_cm figures are for rst_n released
+with 0 V at the input. With a large input while rst_n is low, the output
+common mode starts tens of millivolts from vcm and exceeds 10 mV for
+several periods after release. The residue error is not affected.
 
 5 Specification
 ===============
@@ -229,6 +236,18 @@ figure is an estimate: ngspice has no periodic noise analysis, so the
 sampled kT/C is added to the amplifier's .noise in the amplify phase.
 
 .. include:: datasheet_table.rst
+
+Two rows hold only under the stage bench's input conditions:
+
+- residue_error: the residue error is specified for an input held during
+  phase 1, as from a front-end sample-and-hold, or moving slowly. The input
+  switches are plain CMOS, whose resistance follows the input, so at ss a
+  full-scale input moving at the slope of a 10 MHz sine fails the 0.2%
+  limit.
+- output_cm: the output_cm figures are for rst_n released with 0 V at the
+  input. With a large input while rst_n is low, the output common mode
+  starts tens of millivolts from vcm and exceeds 10 mV for several periods
+  after release. The residue error is not affected.
 
 Some rows are not run at every corner. Power is stated at the typical
 corner only, as the specification states it. The 30-sample rows

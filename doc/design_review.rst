@@ -176,7 +176,7 @@ amplifier and adds the model and logic.
 =================================================
 
 A third reading of the plan found four cases in the logic, the phase order
-and the common-mode loop.
+and the common-mode loop; P5 was found later, on the whole stage.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +221,11 @@ and the common-mode loop.
        move between its valid edge and the capture edge, over 451 periods
        with comparator decisions in every order. Row logic_bench: 0
        failures
+   * - P5 residue_error and output_cm hold only for an input held in
+       phase 1 and 0 V when rst_n rises
+     - minor
+     - the datasheet and README name both conditions
+     - no bench; whole-stage hand runs, not repeated here
 
 5 Review of the changed plan
 ============================
@@ -319,7 +324,7 @@ stands in signoff/pending.
      - met by leaving the circuit out; no trial of it was made
    * - T5 the bootstrapped gate's voltage rule could not be met as written
      - major
-     - every device of top_switch keeps |Vgs|, |Vgd| and |Vds| within
+     - every device of top_switch keeps the magnitudes of Vgs, Vgd and Vds within
        1.98 V, and a gate exceeds 1.98 V over its body only while its
        channel is inverted
      - the top_switch bench drives the cell from the stage's logic and

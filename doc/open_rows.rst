@@ -268,7 +268,7 @@ in the netlist gave the figures below (1 uV sweep, gain at exactly 0.5 V a
 side).
 
 4. refp 53 or 100 mV higher: 76.7 and 73.4 dB, since the PMOS booster's
-   output then reaches its ceiling near vcpb + |Vth|. Not kept.
+   output then reaches its ceiling near vcpb plus the magnitude of Vth. Not kept.
 5. refn 30 mV lower: 79.1 dB, with the input pair's margin at 38 mV. Not
    kept.
 6. MB5 widened so that vcpb rises: 76.7 dB, with MPA5 in triode. Not kept.

@@ -86,7 +86,7 @@ Figures from the CI run (.ci/run on a clean clone) of commit ee13d3f (SIGNOFF OP
 
 The drawn amplifier alone is signed off by `signoff run signoff/ota.toml`: DRC and LVS clean, with the phase margin of its extraction in the row phase_margin (drawn ota). Its picture is doc/ota_layout.png, made by `make picture` (scripts/render_layout.py). The crossing runs are in doc/crossings.rst, the design review in doc/design_review.rst and the design failures in doc/failures.rst.
 
-Every row not yet met is listed in signoff/pending. The bias cell and the amplifier have the specification's 100 kS/s weak-inversion mode, selected by the static input slow, with rows of their own (the slow_ rows); the stage at 100 kS/s is not built yet, so slow must be held low. One amplifier row misses on the redrawn, extracted core and stays pending: booster_speed at ff. At the crossings the output common mode at slow_hot and fast_passives_high, the noise bench's common-mode check at slow_passives_low and booster_speed stay open (doc/crossings.rst). doc/open_rows.rst gives the analysis and the attempts made on each row that was or is open.
+Every row not yet met is listed in signoff/pending. The residue figures are for an input held during phase 1, and a full-scale input near 10 MHz fails the residue limit at ss, because the input switches are plain CMOS. The output_cm figures are for rst_n released with 0 V at the input; with a large input while rst_n is low, the output common mode exceeds 10 mV for several periods after release, with the residue error unaffected. The bias cell and the amplifier have the specification's 100 kS/s weak-inversion mode, selected by the static input slow, with rows of their own (the slow_ rows); the stage at 100 kS/s is not built yet, so slow must be held low. One amplifier row misses on the redrawn, extracted core and stays pending: booster_speed at ff. At the crossings the output common mode at slow_hot and fast_passives_high, the noise bench's common-mode check at slow_passives_low and booster_speed stay open (doc/crossings.rst). doc/open_rows.rst gives the analysis and the attempts made on each row that was or is open.
 
 ## Use
 
